@@ -1,0 +1,56 @@
+# Sielo build, benches and checks
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CONFIG := signoff/sielo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELLS := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists rtl sim wake mc check core model seq clean
+.PRECIOUS: xschem/%.sch
+all: netlists rtl
+
+include rtl/rtl.mk
+
+# Schematics and netlists
+netlists: $(NETLISTS)
+
+xschem/%.sch: xschem/src/%.cir xschem/draw.py
+	python3 xschem/draw.py $<
+
+# xschem keeps its state under HOME, so it gets one inside build.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem build/home/.xschem
+	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  -o $(CURDIR)/build/xschem --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch
+	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+rtl: build/rtl/sielo_seq_cosim.vvp rtl-check
+
+# Benches while designing
+sim: all
+	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+
+wake: all
+	signoff sim $(CONFIG) wake --corner tt
+
+mc: all
+	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
+
+# The test command
+check: all
+	python3 -m pytest -q tests
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+core model seq:
+	@echo "make $@: not built yet, see signoff/pending" >&2
+	@exit 1
+
+clean:
+	rm -rf build

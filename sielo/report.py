@@ -1,0 +1,109 @@
+"""Figures of the S-parameter, noise and Monte Carlo benches, printed as `name = number`."""
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+
+from sielo.noise import read_noise_figure
+from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
+from sielo.touchstone import read_s2p, write_s2p
+
+BAND = (3.2e9, 4.7e9)
+STABILITY_BAND = (0.1e9, 20e9)
+CENTER = 4.0e9
+
+
+def sparam_figures(folder):
+    s_db = _sparam_db(folder)
+    frequency, network = s_db["frequency"], s_db["network"]
+
+    check_cover(frequency, *BAND, what="S-parameter sweep")
+    check_cover(frequency, *STABILITY_BAND, what="S-parameter sweep")
+    k = rollett_k(network.s)
+    delta = delta_magnitude(network.s)
+    return [
+        ("s21_min_db", band_worst(frequency, s_db["s21"], *BAND, worst="min")[0]),
+        ("s11_max_db", band_worst(frequency, s_db["s11"], *BAND, worst="max")[0]),
+        ("k_min", band_worst(frequency, k, *STABILITY_BAND, worst="min")[0]),
+        ("delta_max", band_worst(frequency, delta, *STABILITY_BAND, worst="max")[0]),
+        ("s21_4g_db", value_at(frequency, s_db["s21"], CENTER)),
+        ("s11_4g_db", value_at(frequency, s_db["s11"], CENTER)),
+    ]
+
+
+def noise_figures(folder):
+    frequency, nf = read_noise_figure(Path(folder) / "noise.data")
+    check_cover(frequency, *BAND, what="noise sweep")
+    return [
+        ("nf_max_db", band_worst(frequency, nf, *BAND, worst="max")[0]),
+        ("nf_4g_db", value_at(frequency, nf, CENTER)),
+    ]
+
+
+def mc_figures(folder, s21_min, s11_max):
+    s_db = _sparam_db(folder)
+    s21 = value_at(s_db["frequency"], s_db["s21"], CENTER)
+    s11 = value_at(s_db["frequency"], s_db["s11"], CENTER)
+    passed = 1 if s21 >= s21_min and s11 <= s11_max else 0
+    return [("s21_4g_db", s21), ("s11_4g_db", s11), ("pass_4g", passed)]
+
+
+def _sparam_db(folder):
+    # Read back through the written Touchstone file, so the figures come from what is delivered.
+    folder = Path(folder)
+    s2p = folder / "sielo.s2p"
+    write_s2p(folder / "sparam.data", s2p)
+    network = read_s2p(s2p)
+    return {
+        "frequency": network.f,
+        "network": network,
+        "s11": db20(network.s[:, 0, 0]),
+        "s21": db20(network.s[:, 1, 0]),
+    }
+
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
+    parser.add_argument("bench", choices=("sparam", "noise", "mc"))
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
+    parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
+    arguments = parser.parse_args(argv)
+
+    if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
+        parser.error("mc needs --s21-min and --s11-max")
+    if not arguments.folder.is_dir():
+        print(f"sielo.report: error: {arguments.folder} is not a folder", file=sys.stderr)
+        return 1
+
+    try:
+        if arguments.bench == "sparam":
+            figures = sparam_figures(arguments.folder)
+        elif arguments.bench == "noise":
+            figures = noise_figures(arguments.folder)
+        else:
+            figures = mc_figures(arguments.folder, arguments.s21_min, arguments.s11_max)
+    except Exception as error:
+        print(f"sielo.report: error: {error}", file=sys.stderr)
+        return 1
+
+    # Print nothing unless every figure is a finite number.
+    for name, value in figures:
+        if not isinstance(value, int) and not math.isfinite(value):
+            print(f"sielo.report: error: {name} is {value}", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,173 @@
+"""ngspice wrdata tables and two-port Touchstone files."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+
+class DataError(ValueError):
+    """A result file that is missing, garbled or does not hold what the bench expects."""
+
+
+SPARAM_ORDER = ("S_1_1", "S_2_1", "S_1_2", "S_2_2")
+
+
+def read_wrdata(path):
+    """Return the header names and the rows of an ngspice wrdata file written with wr_vecnames."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise DataError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DataError(f"{path}: cannot read ({error})") from None
+
+    lines = text.splitlines()
+    if not lines or not lines[0].split():
+        raise DataError(f"{path}: empty file or empty header line")
+    names = lines[0].split()
+    if _is_number(names[0]):
+        raise DataError(f"{path}: no vector names on the first line (set wr_vecnames in the deck)")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise DataError(f"{path}:{number}: {len(fields)} columns where the header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path}:{number}: NaN or infinite value")
+        rows.append(values)
+
+    if not rows:
+        raise DataError(f"{path}: header but no data rows")
+    return names, np.array(rows)
+
+
+def check_scale(path, scale, name="frequency", strict=True):
+    """Fail unless the sweep scale is positive-going, and for frequency strictly increasing."""
+    steps = np.diff(scale)
+    bad = np.nonzero(steps <= 0 if strict else steps < 0)[0]
+    if bad.size:
+        index = bad[0]
+        raise DataError(
+            f"{path}: {name} not increasing at row {index + 2} ({scale[index]:.9g} then {scale[index + 1]:.9g})"
+        )
+
+
+def read_sparam_data(data_path):
+    """Read the .sp bench table and return frequency and S as an (n, 2, 2) complex array."""
+    names, rows = read_wrdata(data_path)
+
+    # ngspice 45 writes a complex vector as a real and an imaginary column under the same name,
+    # and with wr_singlescale the frequency only once in front.
+    expected = ["frequency"] + [name for name in SPARAM_ORDER for _ in range(2)]
+    if [name.lower() for name in names] != [name.lower() for name in expected]:
+        raise DataError(
+            f"{data_path}: columns are '{' '.join(names)}', expected '{' '.join(expected)}' "
+            "(wrdata S_1_1 S_2_1 S_1_2 S_2_2 with wr_singlescale and wr_vecnames)"
+        )
+
+    frequency = rows[:, 0]
+    if frequency[0] <= 0:
+        raise DataError(f"{data_path}: first frequency {frequency[0]:.9g} Hz is not positive")
+    check_scale(data_path, frequency)
+
+    pairs = rows[:, 1::2] + 1j * rows[:, 2::2]
+    s = np.empty((len(frequency), 2, 2), dtype=complex)
+    s[:, 0, 0] = pairs[:, 0]
+    s[:, 1, 0] = pairs[:, 1]
+    s[:, 0, 1] = pairs[:, 2]
+    s[:, 1, 1] = pairs[:, 3]
+    return frequency, s
+
+
+def write_s2p(data_path, s2p_path, z0=50):
+    """Turn the .sp bench table into a Touchstone v1 file and return frequency and S."""
+    frequency, s = read_sparam_data(data_path)
+
+    lines = [
+        f"! Sielo two-port from ngspice .sp, {Path(data_path).name}",
+        f"! points {len(frequency)}",
+        f"# Hz S RI R {z0:g}",
+    ]
+    for index, f in enumerate(frequency):
+        values = [s[index, 0, 0], s[index, 1, 0], s[index, 0, 1], s[index, 1, 1]]
+        fields = [f"{f:.10e}"] + [f"{part:.10e}" for value in values for part in (value.real, value.imag)]
+        lines.append(" ".join(fields))
+    Path(s2p_path).write_text("\n".join(lines) + "\n")
+    return frequency, s
+
+
+def check_s2p(path):
+    """Check a two-port Touchstone v1 file line by line and return its point count."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise DataError(f"{path}: file not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DataError(f"{path}: cannot read ({error})") from None
+
+    declared = None
+    option = None
+    frequency = []
+    for number, line in enumerate(lines, start=1):
+        body = line.split("!", 1)[0].strip()
+        comment = line.split("!", 1)[1].split() if "!" in line else []
+        if len(comment) == 2 and comment[0].lower() == "points" and comment[1].isdigit():
+            declared = int(comment[1])
+        if not body:
+            continue
+        if body.startswith("#"):
+            if option is not None:
+                raise DataError(f"{path}:{number}: second option line")
+            option = body.lower().split()
+            continue
+        if option is None:
+            raise DataError(f"{path}:{number}: data before the option line")
+        fields = body.split()
+        if len(fields) != 9:
+            raise DataError(f"{path}:{number}: {len(fields)} values where a two-port line has 9")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DataError(f"{path}:{number}: not a number in '{body}'") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DataError(f"{path}:{number}: NaN or infinite value")
+        frequency.append(values[0])
+
+    if option is None:
+        raise DataError(f"{path}: no option line (# Hz S RI R 50)")
+    if option[:4] != ["#", "hz", "s", "ri"] or len(option) != 6 or option[4] != "r":
+        raise DataError(f"{path}: option line '{' '.join(option)}' is not '# Hz S RI R <z0>'")
+    if not frequency:
+        raise DataError(f"{path}: no data lines")
+    if declared is not None and declared != len(frequency):
+        raise DataError(f"{path}: {len(frequency)} points where the header declares {declared}")
+    check_scale(path, np.array(frequency))
+    return len(frequency)
+
+
+def read_s2p(path):
+    """Read a two-port Touchstone file with scikit-rf after checking that it is whole."""
+    points = check_s2p(path)
+    network = skrf.Network(str(path))
+    if network.nports != 2 or len(network.f) != points:
+        raise DataError(f"{path}: scikit-rf read {network.nports} ports and {len(network.f)} points, expected 2 and {points}")
+    return network
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True

@@ -1,0 +1,22 @@
+* Sielo top: core with the four coils as lumped L and series R (Q of 8 at 4 GHz)
+
+.param q_coil=8 f_coil=4e9
+.param l_s1=11n l_d1=6n l_d2=5n l_p=1.5n
+
+.subckt sielo_top RFIN OUT IBIAS PD FC PDS VDD VSS
+Xcore RFIN OUT XS XD1 XD2 XG5 IBIAS PD FC PDS VDD VSS sielo_core
+
+* Ls1, source coil
+Ls1 XS LS1_R {l_s1}
+Rs1 LS1_R VSS {2*3.14159265*f_coil*l_s1/q_coil}
+
+* Ld1 and Ld2, drain tanks
+Ld1 VDD LD1_R {l_d1}
+Rd1 LD1_R XD1 {2*3.14159265*f_coil*l_d1/q_coil}
+Ld2 VDD LD2_R {l_d2}
+Rd2 LD2_R XD2 {2*3.14159265*f_coil*l_d2/q_coil}
+
+* Lp, series peaking into the follower
+Lp XD2 LP_R {l_p}
+Rp LP_R XG5 {2*3.14159265*f_coil*l_p/q_coil}
+.ends sielo_top

@@ -1,0 +1,48 @@
+* bias_bank: mirrors, replicas and cascode line with power-down clamps
+*.ports in: IBIAS PDS PDS_B FAST FAST_B VB
+*.ports out: VG1 VG2 VG3 VG4 VG6
+*.ports inout: VDD VSS
+.subckt bias_bank IBIAS VG1 VG2 VG3 VG4 VG6 VB PDS PDS_B FAST FAST_B VDD VSS
+XMSW NIB PDS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; IBIAS series switch, low-Vth because its source sits near 0.7 V
+XMC0 NIB VCAS NB0 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode so MB0 sees the Vds of M6
+XMB0 NB0 NIB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; reference, one M6 finger, M6 over 45
+XMCL0 NIB PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror line clamp
+
+XMB1 NP NIB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 100 uA into the PMOS reference
+XMP0 NP NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; PMOS reference diode, low-Vth so the mirror keeps headroom at 1.08 V
+XMCLP NP PDS_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; PMOS line clamp to VDD
+XMP1 VG1R NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=19 L=1 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16 ; 104 uA into the VG1 replica
+XMP3 VG3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; 125 uA into the M3 replica
+
+XM2R VG1R VCAS CR1 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica cascode, M2 over 24
+XM1R CR1 VG1R DEG VB sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one M1 finger, N = 24, in the M1 p-well
+XRDEG DEG VSS VSS sky130_fd_pr__res_high_po W=1 L=1.36 ; 830 ohm, 24 times the Ls1 series resistance
+XRF1 VG1R VG1 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG1 filter
+XMF1 VG1 FAST VG1R VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts the VG1 filter during fast charge
+XCG1 VG1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; VG1 bypass at the M1 gate
+XMCL1 VG1 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG1 clamp
+XMCL1R VG1R PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; replica gate clamp
+
+XM4R VG3 VCAS CR3 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica cascode, M4 over 32
+XM3R CR3 VG3 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one M3 finger, M3 over 32
+XMCL3 VG3 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG3 clamp
+
+XRF6 NIB VG6 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG6 filter
+XMF6 VG6 FAST NIB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts the VG6 filter during fast charge
+XMCL6 VG6 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG6 clamp
+
+XMCTOP CTOP PDS VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode divider top switch
+XRC1 CTOP VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=4.26 ; 5 kohm, cascode line at 0.96 VDD
+XRC2 VCAS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=125.7 ; 115 kohm, 10 uA in the divider
+XMCLC VCAS PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode line clamp
+XRF2 VCAS VG2 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG2 filter
+XMF2 VG2 FAST_B VCAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS bypass, the line sits near VDD
+XMCL2 VG2 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG2 clamp
+XRF4 VCAS VG4 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG4 filter
+XMF4 VG4 FAST_B VCAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS bypass, the line sits near VDD
+XMCL4 VG4 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG4 clamp
+
+Cwire_nib NIB VSS 10f ; reference line to M6
+Cwire_vg1 VG1 VSS 10f ; VG1 route to M1
+Cwire_vcas VCAS VSS 5f ; cascode line
+.ends bias_bank
