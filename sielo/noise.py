@@ -14,6 +14,12 @@ def noise_figure_db(inoise, rs=50.0):
     return 10.0 * np.log10(inoise**2 / (4 * BOLTZMANN * T0 * rs))
 
 
+def added_noise_figure_db(inoise, rs=50.0):
+    """NF from the input-referred noise density of the two-port alone, read with a noiseless source."""
+    inoise = np.asarray(inoise, dtype=float)
+    return 10.0 * np.log10(1.0 + inoise**2 / (4 * BOLTZMANN * T0 * rs))
+
+
 def read_input_noise(path):
     """Return frequency and inoise_spectrum from `wrdata noise.data inoise_spectrum` in the noise1 plot."""
     names, rows = read_wrdata(path)
@@ -36,7 +42,13 @@ def read_input_noise(path):
     return frequency, inoise
 
 
-def read_noise_figure(path, rs=50.0):
-    """Return frequency and NF in dB from the noise bench table."""
+def read_noise_figure(path, rs=50.0, noiseless_source=False):
+    """Return frequency and NF in dB from the noise bench table.
+
+    With noiseless_source, the deck's source resistor has noisy=0, so the source's own 4kT0R is added
+    here. The bench uses this because the two-port must sit at the corner's temperature.
+    """
     frequency, inoise = read_input_noise(path)
+    if noiseless_source:
+        return frequency, added_noise_figure_db(inoise, rs)
     return frequency, noise_figure_db(inoise, rs)

@@ -33,8 +33,8 @@ def sparam_figures(folder):
     ]
 
 
-def noise_figures(folder):
-    frequency, nf = read_noise_figure(Path(folder) / "noise.data")
+def noise_figures(folder, noiseless_source=False):
+    frequency, nf = read_noise_figure(Path(folder) / "noise.data", noiseless_source=noiseless_source)
     check_cover(frequency, *BAND, what="noise sweep")
     return [
         ("nf_max_db", band_worst(frequency, nf, *BAND, worst="max")[0]),
@@ -76,6 +76,8 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
     parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
+    parser.add_argument("--noiseless-source", action="store_true",
+                        help="noise: the source resistor was noiseless, add its 4kT0R here")
     arguments = parser.parse_args(argv)
 
     if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
@@ -88,7 +90,7 @@ def main(argv=None):
         if arguments.bench == "sparam":
             figures = sparam_figures(arguments.folder)
         elif arguments.bench == "noise":
-            figures = noise_figures(arguments.folder)
+            figures = noise_figures(arguments.folder, arguments.noiseless_source)
         else:
             figures = mc_figures(arguments.folder, arguments.s21_min, arguments.s11_max)
     except Exception as error:

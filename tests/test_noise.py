@@ -82,3 +82,25 @@ def test_report_on_the_pad(run_deck):
     assert set(figures) == {"nf_max_db", "nf_4g_db"}
     assert float(figures["nf_max_db"]) == pytest.approx(6.0, abs=0.1)
     assert float(figures["nf_4g_db"]) == pytest.approx(6.0, abs=0.1)
+
+
+def test_pad_with_noiseless_source_reads_6db(run_deck):
+    folder = run_deck("pad6db_noise_quiet.cir")
+    _, nf = read_noise_figure(folder / "noise.data", noiseless_source=True)
+    assert np.allclose(nf, 6.0, atol=0.1)
+
+    # Read as if the source had made its own noise, the same table is about 1 dB low.
+    _, wrong = read_noise_figure(folder / "noise.data")
+    assert np.all(wrong < 5.0)
+
+
+def test_report_with_noiseless_source(run_deck):
+    folder = run_deck("pad6db_noise_quiet.cir")
+    root = Path(__file__).resolve().parent.parent
+    result = subprocess.run(
+        [sys.executable, "-m", "sielo.report", "noise", str(folder), "--noiseless-source"],
+        cwd=root, capture_output=True, text=True,
+    )
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["nf_max_db"]) == pytest.approx(6.0, abs=0.1)

@@ -85,10 +85,13 @@ def instance(device):
                       "model": "cap_mim_m3_1", "spiceprefix": "X"}
         return "sky130_fd_pr/cap_mim_m3_1.sym", TWO_PINS, attributes
     if name.startswith("D"):
+        # The well diodes stay out of the simulated netlist: the combined diode models that the
+        # benches run scale their series resistance to a singular matrix. A Cwell_ estimate stands in.
         attributes = {"name": name, "model": model.replace("sky130_fd_pr__", ""),
-                      "area": params["area"], "perim": params["pj"], "spiceprefix": "\"\""}
+                      "area": params["area"], "perim": params["pj"], "spiceprefix": "\"\"",
+                      "spice_ignore": "true"}
         return "sky130_fd_pr/diode.sym", DIODE_PINS, attributes
-    if name.startswith(("Cwire_", "Cbottom_")):
+    if name.startswith(("Cwire_", "Cbottom_", "Cwell_")):
         # Estimated loads drop out of the LVS netlist.
         attributes = {"name": name, "value": device["value"], "m": "1", "lvs_ignore": "open"}
         return "devices/capa.sym", TWO_PINS, attributes

@@ -1,0 +1,41 @@
+Sielo active power and body bias from a transient
+
+.include spice/sielo_core.spice
+.include spice/sielo_top.spice
+.include benches/include/reference.spice
+
+* supplies and reference
+Vdd VDD 0 {vdd}
+Xref IBIAS bench_reference
+
+* PD and FC held low, PDS loaded by the sequencer clear
+Vpd PD_SOURCE 0 0
+Rpd PD_SOURCE PD 1k
+Vfc FC_SOURCE 0 0
+Rfc FC_SOURCE FC 1k
+Cpds PDS 0 5f
+
+Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
+
+* 50 ohm source and load
+Rsource RFIN 0 50
+Rload OUT 0 50
+
+.control
+set num_threads=1
+save i(Vdd) VDD xdut.xs xdut.xcore.vb @m.xdut.xcore.xcg.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xcg.xm1b.msky130_fd_pr__nfet_01v8[id]
+tran 1n 300n
+meas tran idd_avg avg i(Vdd) from=200n to=300n
+meas tran vdd_avg avg v(VDD) from=200n to=300n
+meas tran vs_avg avg v(xdut.xs) from=200n to=300n
+let vbs = v(xdut.xcore.vb) - v(xdut.xs)
+meas tran vbs_avg avg vbs from=200n to=300n
+meas tran im1a_avg avg @m.xdut.xcore.xcg.xm1a.msky130_fd_pr__nfet_01v8[id] from=200n to=300n
+meas tran im1b_avg avg @m.xdut.xcore.xcg.xm1b.msky130_fd_pr__nfet_01v8[id] from=200n to=300n
+let power_mw = -idd_avg * vdd_avg * 1000
+let vbs_v = vbs_avg
+let vs_mv = vs_avg * 1000
+let im1_ma = (im1a_avg + im1b_avg) * 1000
+print power_mw vbs_v vs_mv im1_ma
+.endc
+.end
