@@ -8,7 +8,9 @@ from pathlib import Path
 
 from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
+from sielo.tone import read_transient
 from sielo.touchstone import read_s2p, write_s2p
+from sielo.wake import glitch_figures, wake_figures
 
 BAND = (3.2e9, 4.7e9)
 STABILITY_BAND = (0.1e9, 20e9)
@@ -50,6 +52,16 @@ def mc_figures(folder, s21_min, s11_max):
     return [("s21_4g_db", s21), ("s11_4g_db", s11), ("pass_4g", passed)]
 
 
+def wake_figures_of(folder, final_window):
+    time, out, emf, ready, pd = read_transient(Path(folder) / "wake.data", "v(out)", "v(emf)", "v(ready)", "v(pd)")
+    return wake_figures(time, out, emf, ready, pd, final_window)
+
+
+def glitch_figures_of(folder, final_window):
+    time, out, ready, pd = read_transient(Path(folder) / "glitch.data", "v(out)", "v(ready)", "v(pd)")
+    return glitch_figures(time, out, ready, pd, final_window)
+
+
 def _sparam_db(folder):
     # Read back through the written Touchstone file, so the figures come from what is delivered.
     folder = Path(folder)
@@ -72,16 +84,20 @@ def _format(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "mc"))
+    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
     parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
     parser.add_argument("--noiseless-source", action="store_true",
                         help="noise: the source resistor was noiseless, add its 4kT0R here")
+    parser.add_argument("--final-window", type=float, nargs=2, metavar=("START", "STOP"),
+                        help="wake, glitch: where the deck holds its final level, in seconds")
     arguments = parser.parse_args(argv)
 
     if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
         parser.error("mc needs --s21-min and --s11-max")
+    if arguments.bench in ("wake", "glitch") and arguments.final_window is None:
+        parser.error(f"{arguments.bench} needs --final-window")
     if not arguments.folder.is_dir():
         print(f"sielo.report: error: {arguments.folder} is not a folder", file=sys.stderr)
         return 1
@@ -91,8 +107,12 @@ def main(argv=None):
             figures = sparam_figures(arguments.folder)
         elif arguments.bench == "noise":
             figures = noise_figures(arguments.folder, arguments.noiseless_source)
-        else:
+        elif arguments.bench == "mc":
             figures = mc_figures(arguments.folder, arguments.s21_min, arguments.s11_max)
+        elif arguments.bench == "wake":
+            figures = wake_figures_of(arguments.folder, arguments.final_window)
+        else:
+            figures = glitch_figures_of(arguments.folder, arguments.final_window)
     except Exception as error:
         print(f"sielo.report: error: {error}", file=sys.stderr)
         return 1

@@ -60,7 +60,7 @@ def tone_fit(time, value, frequency, t_start, t_stop):
     inside = (time > t_start) & (time < t_end)
     edges = np.concatenate(([t_start], time[inside], [t_end]))
     largest_step = np.max(np.diff(edges))
-    if largest_step > period / MIN_POINTS_PER_PERIOD:
+    if largest_step > period / MIN_POINTS_PER_PERIOD * (1 + 1e-6):
         raise DataError(
             f"largest time step {largest_step:.4g} s in the fit window exceeds period/{MIN_POINTS_PER_PERIOD} "
             f"({period / MIN_POINTS_PER_PERIOD:.4g} s); lower the transient's maximum step"

@@ -1,0 +1,88 @@
+"""Wake-up figures: READY time, tone level at READY against the final level, and tone gain."""
+
+import math
+
+import numpy as np
+
+from sielo.tone import crossing_time, tone_amplitude, transducer_gain_db
+from sielo.touchstone import DataError
+
+TONE = 4e9
+
+# The level at READY is read over this long after READY rises.
+READY_WINDOW = 5e-9
+
+
+def half_supply(pd):
+    """PD is driven rail to rail, so its highest sample is the supply."""
+    supply = float(np.max(pd))
+    if supply <= 0.5:
+        raise DataError(f"PD never rises above {supply:.3g} V, so the supply can't be read from it")
+    return supply / 2
+
+
+def edges(time, value, level, rising):
+    """Every crossing of level on the chosen edge, in order."""
+    found = []
+    after = float(time[0])
+    while True:
+        try:
+            crossing = crossing_time(time, value, level, after=after, rising=rising)
+        except DataError:
+            return found
+        found.append(crossing)
+        after = crossing + 1e-12
+
+
+def level_db(time, out, start, stop):
+    return 20.0 * math.log10(tone_amplitude(time, out, TONE, start, stop))
+
+
+def wake_figures(time, out, emf, ready, pd, final_window, gain_delay=(5e-9, 35e-9), releases=2):
+    """Figures of the wake bench.
+
+    The final level is read in final_window, while the deck still sits at its active operating
+    point. Each PD fall is a release, and READY must rise after each one. settle_db is the largest
+    distance, in either direction, between the level at READY and the final level.
+    """
+    level = half_supply(pd)
+    falls = edges(time, pd, level, rising=False)
+    if len(falls) != releases:
+        raise DataError(f"expected {releases} PD releases, found {len(falls)}")
+
+    final = level_db(time, out, *final_window)
+    ready_times = []
+    settle = []
+    for release in falls:
+        rise = crossing_time(time, ready, level, after=release, rising=True)
+        ready_times.append(rise - release)
+        settle.append(abs(level_db(time, out, rise, rise + READY_WINDOW) - final))
+
+    first_ready = falls[0] + ready_times[0]
+    start, stop = first_ready + gain_delay[0], first_ready + gain_delay[1]
+    gain = transducer_gain_db(tone_amplitude(time, out, TONE, start, stop),
+                              tone_amplitude(time, emf, TONE, start, stop))
+    figures = [("ready_ns", max(ready_times) * 1e9), ("settle_db", max(settle)), ("gain_db", gain)]
+    for index, (ready_ns, settle_db) in enumerate(zip(ready_times, settle), 1):
+        figures += [(f"ready{index}_ns", ready_ns * 1e9), (f"settle{index}_db", settle_db)]
+    return figures
+
+
+def glitch_figures(time, out, ready, pd, final_window, drop_limit=20e-9):
+    """Figures of the glitch bench: a short PD pulse while READY is high must clear READY, and the
+    sequence must rerun to a tone within its final level."""
+    level = half_supply(pd)
+    rises = edges(time, pd, level, rising=True)
+    if len(rises) != 1:
+        raise DataError(f"expected one PD pulse, found {len(rises)}")
+    pulse = rises[0]
+
+    if np.interp(pulse, time, ready) < level:
+        raise DataError("READY was not high when the PD pulse came")
+    drop = crossing_time(time, ready, level, after=pulse, rising=False)
+    rerun = crossing_time(time, ready, level, after=drop, rising=True)
+
+    final = level_db(time, out, *final_window)
+    settle = abs(level_db(time, out, rerun, rerun + READY_WINDOW) - final)
+    return [("ready_drop", 1 if drop - pulse <= drop_limit else 0), ("drop_ns", (drop - pulse) * 1e9),
+            ("rerun_ns", (rerun - pulse) * 1e9), ("settle_db", settle)]
