@@ -3,7 +3,8 @@
 *.ports out: VG1 VG2 VG3 VG4 VG6
 *.ports inout: VDD VSS
 .subckt bias_bank IBIAS VG1 VG2 VG3 VG4 VG6 VB PDS PDS_B FAST FAST_B VDD VSS
-XMSW NIB PDS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; IBIAS series switch, low-Vth because its source sits near 0.7 V
+XMSW1 SWITCH_MID PDS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; IBIAS series switch, low-Vth because its source sits near 0.8 V
+XMSW2 NIB PDS SWITCH_MID VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; second switch in the stack, cuts the off leakage at ff and 70 C
 XMC0 NIB VCAS NB0 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode so MB0 sees the Vds of M6
 XMB0 NB0 NIB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; reference, one M6 finger, M6 over 45
 XMCL0 NIB PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror line clamp
