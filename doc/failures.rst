@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each failure met while building Sielo, with its cause and the fix that went in. The runs named are
+``signoff sim signoff/sielo.toml BENCH --corner CORNER`` unless a note says otherwise.
+
+Transistor models
+-----------------
+
+**No model for wide devices.** The first M1 of 120 um as one instance stopped ngspice with "could not
+find a valid modelname". The kit bins nfet_01v8 by total width and its widest bin ends at 100 um. Every
+device above 100 um is now two or three repeated instances (M1, M2, M3, M4, M5, M6).
+
+**Negative Pclm in the 4 um bin.** M5 drawn as 64 um in 16 fingers stopped the model check with
+"Pclm is not positive". Fingers of 4 um at L = 0.15 um fall in a bin whose parameters are broken at our
+bias. All RF devices now use 5 um fingers.
+
+**PMOS threshold near 1 V.** The first bias bank used pfet_01v8 mirrors at L = 0.3 um. Their threshold is
+0.65 V at L = 0.15 um and about 0.98 V at L = 0.5 um, so at 1.2 V the mirror gave 0.4 uA instead of
+100 uA and the whole amplifier drew 76 uA. The mirror PMOS devices are now pfet_01v8_lvt at L = 1 um.
+
+**Replica current off by DIBL.** With plain diode-connected replicas, M1 and M3 carried 40 % of their
+target current. The replicas sat at a drain voltage of 0.8 V against 0.4 V on the RF devices, and at
+L = 0.15 um drain-induced barrier lowering moves the current that much. Each replica now has its own
+low-threshold cascode biased from the cascode line, so it sees the drain voltage of its RF device.
+
+Bias and power-down
+-------------------
+
+**IBIAS switch that would not close.** An nfet_01v8 series switch at IBIAS had its source near 0.6 V
+and its gate at VDD, so it stayed nearly off and the reference line starved. It became a pfet_01v8_lvt
+switch driven by PDS.
+
+**IBIAS leakage at ff_hot.** That single low-threshold switch leaked 1.58 uA into the clamped mirror at
+ff, 1.32 V and 70 C (pdown at ff_hot), most of the 2 uA limit. Two switches in series cut it to 0.25 uA,
+because the middle node floats and turns the upper device off harder.
+
+**Bench reference out of compliance.** The bench's 100 uA PMOS source delivered 86 uA when the IBIAS
+pin sat at 0.95 V. The pin voltage came down by making the reference diode and M6 low-threshold devices,
+and the bench source is now a long low-threshold PMOS with less drain dependence.
+
+**Powered-down leakage of ctrl_buf.** PMOS devices of 0.15 um leaked about 15 nA/um at ff and 70 C,
+0.30 uA in all with PD high. The PMOS devices that are off while PD is high are now 0.18 um long, which
+brought it to 6 nA in the cell's own bench.
+
+Noise
+-----
+
+**Load resistor noise.** With Rd1 of 300 ohm the noise figure was 6.2 dB at tt. The contributions
+printed by ngspice put Rd1 at 27 % of the added noise, next to M1 at 47 %. Rd1 went to 700 ohm and Rd2
+down to 120 ohm to keep the gain, and NF at tt fell to 5.0 dB.
+
+Simulator and tool behaviour
+----------------------------
+
+**Well diodes make the matrix singular.** With the pw2dn diode of the isolated p-well in the netlist,
+the power bench found the body 0.71 V above the source at tt. The combined device models that the
+benches run give this diode a series resistance of 900e-12 ohm per unit area with the area in square
+micrometres, so the diode's inner node is tied by 1e12 S and ngspice reports a singular matrix at that
+node. A copy of the model with 900 ohm gave the expected 0.33 V. The pw2dn and ps2dn diodes stay in the
+schematic for layout and LVS but are left out of the simulated netlist (spice_ignore), and an estimate
+of their junction capacitance stands in. This stays open on the pending list.
+
+**Source resistor temperature in .noise.** A source resistor given temp=16.85 makes noise as if at
+317 K in ngspice 45. The noise bench uses a noiseless source and the product code adds the 4kT0R of a
+290 K source.
+
+**d_cosim can't run twice.** A first short transient that measured the stretcher's delay, followed by
+the main transient, left the sequencer dead in the second run ("This VVP simulation has already run").
+The wake bench now measures the delay of a copy of ctrl_buf in the same transient, holds it on a
+capacitor, and places each PD release from it.
+
+**Clock edges counted twice.** Through the adc_bridge, each slow clock edge passed through the unknown
+state and Icarus saw two rising edges, so FC rose two cycles early. The d_cosim wrapper holds each input
+at its last known level while the bridge reports unknown.
