@@ -3,17 +3,17 @@
 *.ports out: VG1 VG2 VG3 VG4 VG6
 *.ports inout: VDD VSS
 .subckt bias_bank IBIAS VG1 VG2 VG3 VG4 VG6 VB PDS PDS_B FAST FAST_B VDD VSS
-XMSW1 SWITCH_MID PDS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; IBIAS series switch, low-Vth because its source sits near 0.8 V
-XMSW2 NIB PDS SWITCH_MID VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 ; second switch in the stack, cuts the off leakage at ff and 70 C
+XMSW1 SWITCH_MID PDS IBIAS VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; IBIAS series switch, low-Vth because its source sits near 0.8 V
+XMSW2 NIB PDS SWITCH_MID VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 ; second switch in the stack, cuts the off leakage at ff and 70 C
 XMC0 NIB VCAS NB0 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode so MB0 sees the Vds of M6
 XMB0 NB0 NIB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; reference, one M6 finger, M6 over 45
 XMCL0 NIB PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; mirror line clamp
 
 XMB1 NP NIB VSS VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 100 uA into the PMOS reference
-XMP0 NP NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 ; PMOS reference diode, low-Vth so the mirror keeps headroom at 1.08 V
+XMP0 NP NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=1 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 ; PMOS reference diode, low-Vth so the mirror keeps headroom at 1.08 V
 XMCLP NP PDS_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; PMOS line clamp to VDD
-XMP1 VG1R NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=19 L=1 nf=2 ad=2.755 as=5.51 pd=19.58 ps=39.16 ; 104 uA into the VG1 replica
-XMP3 VG3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 ; 125 uA into the M3 replica
+XMP1 VG1R NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=57 L=1 nf=6 ad=8.265 as=11.02 pd=58.74 ps=78.32 ; 104 uA into the VG1 replica, wide for 0.2 V of headroom at 1.08 V
+XMP3 VG3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9 ; 125 uA into the M3 replica, wide for 0.2 V of headroom at 1.08 V
 
 XM2R VG1R VCAS CR1 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica cascode, M2 over 24
 XM1R CR1 VG1R DEG VB sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one M1 finger, N = 24, in the M1 p-well
