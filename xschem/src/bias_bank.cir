@@ -33,7 +33,7 @@ XMF6 VG6 FAST NIB VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMCL6 VG6 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG6 clamp
 
 XMCTOP CTOP PDS VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.18 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode divider top switch, small beside 5 kohm at ss 1.08 V
-XRC1 CTOP VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=4.26 ; 5 kohm, cascode line at 0.96 VDD
+XRC1 CTOP VCAS VSS sky130_fd_pr__res_high_po W=0.35 L=4.26 ; 5 kohm, cascode line at 0.94 VDD
 XRC2 VCAS VSS VSS sky130_fd_pr__res_high_po W=0.35 L=125.7 ; 115 kohm, 10 uA in the divider
 XMCLC VCAS PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode line clamp
 XRF2 VCAS VG2 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG2 filter

@@ -7,7 +7,7 @@ XM1A CASC VG1 XS VB sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd
 XM1B CASC VG1 XS VB sky130_fd_pr__nfet_01v8 W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; other half, the model bins stop at 100 um
 XM2A XD1 VG2 CASC VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; low-Vth cascode leaves M1 its Vds at 1.08 V
 XM2B XD1 VG2 CASC VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; other half of M2
-XCIN XS RFIN sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.3 pF, under 15 ohm at 3.2 GHz
+XCIN XS RFIN sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.2 pF, about 15 ohm at 3.2 GHz
 XRD1 VDD XD1 VSS sky130_fd_pr__res_high_po W=4 L=11.36 ; 1 kohm, damps the Ld1 tank, high enough to keep its noise small
 XCG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; cascode gate AC ground
 D1 VB VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=900 pj=120 ; isolated p-well of M1 and replica, 30 by 30 um

@@ -10,7 +10,7 @@ XM6A SRC VG6 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.3 nf=15 ad=11.6 as=11.
 XM6B SRC VG6 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.3 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; second third of M6
 XM6C SRC VG6 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=75 L=0.3 nf=15 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; last third of M6, 4.5 mA in all
 XCG6 VG6 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; M6 gate bypass so its gate stays quiet
-XCOUT OUT SRC sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.3 pF, under 15 ohm at 3.2 GHz
+XCOUT OUT SRC sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.2 pF, about 15 ohm at 3.2 GHz
 Cbottom_cout SRC VSS 48f ; Cout bottom plate on the follower side
 Cwire_g5 G5 VSS 5f ; gate strap
 Cwire_src SRC VSS 15f ; source strap
