@@ -20,11 +20,12 @@ Rload OUT 0 50
 Vclk CLK_SOURCE 0 pulse(0 {vdd} 0 0.5n 0.5n 15.125n {period})
 Rclk CLK_SOURCE CLK 100
 
-* Reset held low while the active operating point is measured, released while PD is high
+* Reset held low, so FC stays low, while the final level is read from 60 to 145 ns at the active
+* operating point. It is released while PD is high.
 Vrst RST_SOURCE 0 pwl(0 0 160n 0 160.1n {vdd})
 Rrst RST_SOURCE RST_N 1k
 
-* Stretcher probe: a copy of ctrl_buf with the same loads, pulsed at 1 ns. Its PD fall to PDS fall
+* Stretcher probe: a copy of ctrl_buf with loads like those in the core, pulsed at 1 ns. Its PD fall to PDS fall
 * delay charges STRETCH at 0.1 V per ns, so each release below can be placed by its PDS fall.
 Vprobe PROBE_SOURCE 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 Rprobe PROBE_SOURCE PROBE_PD 1k

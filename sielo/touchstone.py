@@ -38,13 +38,7 @@ def read_wrdata(path):
             continue
         if len(fields) != len(names):
             raise DataError(f"{path}:{number}: {len(fields)} columns where the header has {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a number in '{line.strip()}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path}:{number}: NaN or infinite value")
-        rows.append(values)
+        rows.append(_numbers(path, number, fields))
 
     if not rows:
         raise DataError(f"{path}: header but no data rows")
@@ -136,12 +130,7 @@ def check_s2p(path):
         fields = body.split()
         if len(fields) != 9:
             raise DataError(f"{path}:{number}: {len(fields)} values where a two-port line has 9")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DataError(f"{path}:{number}: not a number in '{body}'") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DataError(f"{path}:{number}: NaN or infinite value")
+        values = _numbers(path, number, fields)
         frequency.append(values[0])
 
     if option is None:
@@ -163,6 +152,17 @@ def read_s2p(path):
     if network.nports != 2 or len(network.f) != points:
         raise DataError(f"{path}: scikit-rf read {network.nports} ports and {len(network.f)} points, expected 2 and {points}")
     return network
+
+
+def _numbers(path, number, fields):
+    """The fields of one data line as finite floats."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise DataError(f"{path}:{number}: not a number in '{' '.join(fields)}'") from None
+    if not all(math.isfinite(value) for value in values):
+        raise DataError(f"{path}:{number}: NaN or infinite value")
+    return values
 
 
 def _is_number(text):
