@@ -73,3 +73,13 @@ capacitor, and places each PD release from it.
 **Clock edges counted twice.** Through the adc_bridge, each slow clock edge passed through the unknown
 state and Icarus saw two rising edges, so FC rose two cycles early. The d_cosim wrapper holds each input
 at its last known level while the bridge reports unknown.
+
+Control buffer
+--------------
+
+**Slow switch-driver edges at ss.** The first ctrl_buf rose PDS_B and FAST in 1.0 ns at ss, 1.08 V and
+0 C in its own bench (``benches/blocks/ctrl_buf_tb.sp`` with the ss corner swapped in), against 0.5 ns
+in the plan, because the ss PMOS gives only about 13 uA/um at 1.08 V. The output PMOS devices and their
+pre-drivers were made 1.5 to 2.5 times wider, keeping 0.18 um on those that are off at power-down. The
+slowest edge is now 0.48 ns at ss 1.08 V 0 C and 0.16 ns at ff 1.32 V 70 C, and the cell's powered-down
+current at ff 70 C is 0.011 uA.
