@@ -55,7 +55,7 @@ a second reading of the plan and are kept here in our own words.
      - moderate
      - Budget restated, no register stage added.
      - ready_time at all five corners, with release 2 placed so that PDS falls just after an edge
-       (223.7 to 232.8 ns)
+       (223.9 to 233.1 ns)
    * - R7
      - At ss with low resistors the tank resistors are 14.8 % low and band-worst S21 drops by about
        2 dB.
@@ -83,7 +83,7 @@ a second reading of the plan and are kept here in our own words.
      - The wake bench makes two releases in one run, placed by the PDS fall: 2 ns before an edge and
        2 ns after one. A copy of ctrl_buf in the bench measures the stretch so the releases follow it
        at every corner. ready_ns and settle_db are the worst of the two.
-     - ready_time and ready_settled at all five corners; the short release reads 199.6 ns at tt
+     - ready_time and ready_settled at all five corners; the short release reads 199.8 ns at tt
    * - 4.3
      - Reading the final level near the end of the run can compare READY with a level that is still
        moving, and a level above the final one read as a negative difference passes.

@@ -36,7 +36,7 @@ is extracted, and the model is not built yet.
 | NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.88 dB | ss_hot | schematic |
 | Active power | 16 mW or less, tt | 14.2 mW | tt | schematic |
 | Powered-down current | 2 uA or less, ff_hot | 0.56 uA | ff_hot | schematic, sequencer as RTL |
-| PD release to READY | 250 ns or less | 232.8 ns | ss_cold | schematic |
+| PD release to READY | 250 ns or less | 233.1 ns | ss_cold | schematic |
 | Level at READY against final | 1 dB or less | 0.04 dB | ss_hot | schematic |
 | Body above source | 0.2 to 0.35 V | 0.215 to 0.270 V | ss_cold, ff | schematic |
 | Rollett K, 0.1 to 20 GHz | above 1 | 812 | ff_cold | schematic |
