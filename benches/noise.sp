@@ -28,7 +28,7 @@ Rload OUT 0 50 noisy=0
 
 .control
 set num_threads=1
-noise v(OUT) Vsource dec 40 3.2G 4.8G
+noise v(OUT) Vsource lin 16 3.2G 4.7G
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,7 @@ V2 OUT 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp dec 40 0.1G 20G
+sp lin 399 0.1G 20G
 set wr_singlescale
 set wr_vecnames
 wrdata sparam.data S_1_1 S_2_1 S_1_2 S_2_2

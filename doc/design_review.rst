@@ -21,8 +21,8 @@ a second reading of the plan and are kept here in our own words.
        body sits only 0.19 V above the source at ss, 1.08 V, and a replica with its source at VSS
        runs M1 about 40 % low.
      - serious
-     - Both dividers return to XS. The VG1 replica has 830 ohm of res_high_po in its source, 24 times
-       the coil's series resistance, for an M1 of 24 replica fingers.
+     - Both dividers return to XS. The VG1 replica has 600 ohm of res_high_po in its source, 24 times
+       the 25 ohm of our 8 nH Ls1, for an M1 of 24 replica fingers.
      - body_bias at all five corners (0.215 to 0.270 V); power prints VS and the M1 current beside
        vbs_v
    * - R2

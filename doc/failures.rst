@@ -50,6 +50,32 @@ Noise
 printed by ngspice put Rd1 at 27 % of the added noise, next to M1 at 47 %. Rd1 went to 700 ohm and Rd2
 down to 120 ohm to keep the gain, and NF at tt fell to 5.0 dB.
 
+**Bias lines slow at ss_cold.** The wake bench at ss_cold read the tone 0.77 dB below its final level
+at READY. The cascode line and the body rose over more than 100 ns, although FC was high. The top
+switches of the cascode divider and of both body dividers were 2 to 4 um PMOS devices, whose on
+resistance at 1.08 V and 0 C was comparable with the divider legs. It slowed the cascode line and upset
+the ratio of the fast body divider. The switches are now 8 to 20 um wide, and settle_db at ss_cold
+fell to 0.02 dB.
+
+**Noise at ss_hot from starved bias.** NF reached 6.68 dB at ss_hot (noise bench) with M1 at 1.6 mA
+instead of 2.5 mA. At 1.08 V the PMOS mirror outputs had fallen into triode and the bench reference
+was out of compliance. The mirror PMOS devices were made three times wider, the IBIAS switches twice
+as wide, the drain tanks were moved to the centre of the band (Ld1 5 nH, Ld2 4 nH) and Rd1 went to
+1 kohm. NF at ss_hot came to 5.88 dB on the sweep of that time.
+
+**Band edges missed by the sweep.** The S-parameter and noise sweeps were logarithmic, so neither had
+a point at 4.7 GHz, and the band-worst pick looked only at the points it had. With linear sweeps that
+include both edges, S21 at ss_hot read 15.1 dB instead of 16.9 dB and NF 6.02 dB instead of 5.88 dB.
+The sweeps now run on a 50 MHz (S-parameters) and 100 MHz (noise) grid from edge to edge, and the
+band-worst pick interpolates a band edge that falls between points. Ls1 came down from 11 nH to 8 nH,
+which lowers its series resistance and moves the input resonance up, and the VG1 replica's source
+resistor followed it to 600 ohm. NF at ss_hot is now 5.85 dB.
+
+**Tone gain window over a power-down.** The first wake bench read its gain 40 ns after READY, which at
+one clock phase ran past the next PD rise and read 16.2 dB instead of 22.5 dB at tt. The gain is now
+read from 5 to 35 ns after the first READY, which comes at the same time at every corner because the
+release is placed against the clock.
+
 Simulator and tool behaviour
 ----------------------------
 

@@ -10,7 +10,7 @@ from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
 from sielo.tone import read_transient
 from sielo.touchstone import read_s2p, write_s2p
-from sielo.wake import glitch_figures, wake_figures
+from sielo.wake import check_phases, glitch_figures, half_supply, release_phases, wake_figures
 
 BAND = (3.2e9, 4.7e9)
 STABILITY_BAND = (0.1e9, 20e9)
@@ -52,9 +52,17 @@ def mc_figures(folder, s21_min, s11_max):
     return [("s21_4g_db", s21), ("s11_4g_db", s11), ("pass_4g", passed)]
 
 
+# The wake deck puts the PDS fall of release 1 2 ns before a clock edge and that of release 2 2 ns after one.
+WAKE_PHASES = (-2e-9, 2e-9)
+
+
 def wake_figures_of(folder, final_window):
-    time, out, emf, ready, pd = read_transient(Path(folder) / "wake.data", "v(out)", "v(emf)", "v(ready)", "v(pd)")
-    return wake_figures(time, out, emf, ready, pd, final_window)
+    time, out, emf, ready, pd, pds, clk = read_transient(
+        Path(folder) / "wake.data", "v(out)", "v(emf)", "v(ready)", "v(pd)", "v(pds)", "v(clk)")
+    phases = release_phases(time, pd, pds, clk, half_supply(pd))
+    check_phases(phases, WAKE_PHASES)
+    figures = wake_figures(time, out, emf, ready, pd, final_window)
+    return figures + [(f"phase{index}_ns", phase * 1e9) for index, phase in enumerate(phases, 1)]
 
 
 def glitch_figures_of(folder, final_window):

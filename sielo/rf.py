@@ -83,9 +83,17 @@ def band_worst(frequency, values, f_low, f_high, worst="min", cover=False):
     band = values[inside]
     if np.isnan(band).any():
         raise DataError(f"NaN inside {f_low:.6g} to {f_high:.6g} Hz")
+    candidates = list(zip(band.tolist(), frequency[inside].tolist()))
 
-    index = inside[np.argmin(band) if worst == "min" else np.argmax(band)]
-    return float(values[index]), float(frequency[index])
+    # A band edge that falls between two points is read by interpolation, so a response that is
+    # worst at the edge is not missed by the grid.
+    for edge in (f_low, f_high):
+        if frequency[0] <= edge <= frequency[-1] and not np.any(frequency == edge):
+            candidates.append((value_at(frequency, values, edge), float(edge)))
+
+    pick = min if worst == "min" else max
+    value, where = pick(candidates, key=lambda candidate: candidate[0])
+    return float(value), float(where)
 
 
 def value_at(frequency, values, f):

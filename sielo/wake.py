@@ -38,6 +38,29 @@ def level_db(time, out, start, stop):
     return 20.0 * math.log10(tone_amplitude(time, out, TONE, start, stop))
 
 
+def release_phases(time, pd, pds, clk, level):
+    """For each PD release, the PDS fall minus the nearest rising clock edge, in seconds."""
+    clock_edges = np.array(edges(time, clk, level, rising=True))
+    if clock_edges.size == 0:
+        raise DataError("the clock never rises")
+    phases = []
+    for release in edges(time, pd, level, rising=False):
+        fall = crossing_time(time, pds, level, after=release, rising=False)
+        phases.append(float(fall - clock_edges[np.argmin(np.abs(clock_edges - fall))]))
+    return phases
+
+
+def check_phases(phases, expected, tolerance=1e-9):
+    """The wake bench places its releases 2 ns before and 2 ns after an edge; anything else means the
+    bench did not set up the case it claims to run."""
+    if len(phases) != len(expected):
+        raise DataError(f"{len(phases)} PDS falls where {len(expected)} were placed")
+    for index, (phase, aim) in enumerate(zip(phases, expected), 1):
+        if abs(phase - aim) > tolerance:
+            raise DataError(f"release {index}: PDS falls {phase * 1e9:.3g} ns from the nearest clock edge, "
+                            f"placed at {aim * 1e9:.3g} ns")
+
+
 def wake_figures(time, out, emf, ready, pd, final_window, gain_delay=(5e-9, 35e-9), releases=2):
     """Figures of the wake bench.
 

@@ -140,3 +140,15 @@ def test_report_failures_print_no_figure(tmp_path):
     )
     code, figures, message = report("sparam", tmp_path)
     assert code != 0 and not figures and "does not cover" in message
+
+
+def test_band_worst_reads_an_edge_between_points():
+    # No point at 4.7 GHz: the value there lies between 4.5 and 4.9 GHz, in either direction.
+    frequency = np.array([3.0e9, 3.4e9, 3.8e9, 4.1e9, 4.5e9, 4.9e9])
+    falling = np.array([15.0, 14.0, 13.0, 12.0, 11.0, 7.0])
+    assert band_worst(frequency, falling, 3.2e9, 4.7e9, worst="min") == pytest.approx((9.0, 4.7e9))
+    assert band_worst(frequency, -falling, 3.2e9, 4.7e9, worst="max") == pytest.approx((-9.0, 4.7e9))
+
+    rising = falling[::-1].copy()
+    frequency_low = np.array([2.9e9, 3.3e9, 3.7e9, 4.0e9, 4.4e9, 4.8e9])
+    assert band_worst(frequency_low, rising, 3.2e9, 4.7e9, worst="min") == pytest.approx((10.0, 3.2e9))

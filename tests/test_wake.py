@@ -128,3 +128,26 @@ def test_report_needs_its_data(tmp_path):
                                 capture_output=True, text=True)
         assert result.returncode != 0
         assert result.stdout == ""
+
+
+def test_release_phases_against_the_clock():
+    from sielo.wake import check_phases, release_phases
+
+    time = np.arange(0.0, 200e-9, 10e-12)
+    clock = np.zeros_like(time)
+    for edge in np.arange(10e-9, 200e-9, 31.25e-9):
+        clock = clock + (step_trace(time, [(edge, 1), (edge + 15e-9, 0)]) / SUPPLY)
+    clock *= SUPPLY
+    pd = step_trace(time, [(5e-9, 1), (20e-9, 0), (90e-9, 1), (110e-9, 0)])
+    # PDS falls 2 ns before the edge at 41.25 ns and 2 ns after the one at 135 ns.
+    pds = step_trace(time, [(5e-9, 1), (39.25e-9, 0), (90e-9, 1), (137e-9, 0)])
+
+    phases = release_phases(time, pd, pds, clock, SUPPLY / 2)
+    assert phases == pytest.approx([-2e-9, 2e-9], abs=0.05e-9)
+    check_phases(phases, (-2e-9, 2e-9))
+
+    # Swapped placements, or one release missing, are caught.
+    with pytest.raises(DataError, match="release 1"):
+        check_phases(phases[::-1], (-2e-9, 2e-9))
+    with pytest.raises(DataError, match="1 PDS falls where 2"):
+        check_phases(phases[:1], (-2e-9, 2e-9))

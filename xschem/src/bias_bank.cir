@@ -17,7 +17,7 @@ XMP3 VG3 NP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=72 L=1 nf=8 ad=10.44 as=13.05 
 
 XM2R VG1R VCAS CR1 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica cascode, M2 over 24
 XM1R CR1 VG1R DEG VB sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one M1 finger, N = 24, in the M1 p-well
-XRDEG DEG VSS VSS sky130_fd_pr__res_high_po W=1 L=1.36 ; 830 ohm, 24 times the Ls1 series resistance
+XRDEG DEG VSS VSS sky130_fd_pr__res_high_po W=2 L=2.55 ; 600 ohm, 24 times the 25 ohm of Ls1
 XRF1 VG1R VG1 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG1 filter
 XMF1 VG1 FAST VG1R VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; shorts the VG1 filter during fast charge
 XCG1 VG1 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; VG1 bypass at the M1 gate
