@@ -23,7 +23,7 @@ a second reading of the plan and are kept here in our own words.
      - serious
      - Both dividers return to XS. The VG1 replica has 600 ohm of res_high_po in its source, 24 times
        the 25 ohm of our 8 nH Ls1, for an M1 of 24 replica fingers.
-     - body_bias at all five corners (0.215 to 0.270 V); power prints VS and the M1 current beside
+     - body_bias at all five corners (0.219 to 0.274 V); power prints VS and the M1 current beside
        vbs_v
    * - R2
      - A 1 ns PD pulse while READY is high drops the bias lines at once but may reset only some of the
@@ -62,13 +62,13 @@ a second reading of the plan and are kept here in our own words.
      - moderate
      - Locked-corner S21 budget raised to 12.5 dB, and the crossing is to be run.
      - open: the crossings are not run yet (pending item crossings); worst locked-corner S21 is
-       16.9 dB at ss_hot
+       15.2 dB at ss_hot
    * - R8
      - At ff and 1.32 V the body could reach 0.30 to 0.33 V, past the 0.3 V for which the device
        model is meant.
      - moderate
      - k = 0.23 in both dividers.
-     - body_bias at all five corners, highest 0.270 V at ff
+     - body_bias at all five corners, highest 0.274 V at ff_cold
    * - 4.1
      - Nothing shows the sequencer's gates working at ss, 1.08 V, 0 C, where the high-threshold PMOS
        of the hd cells run near threshold and a 5 ns PDS pulse may be too short to clear READY.

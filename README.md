@@ -5,7 +5,7 @@ duty-cycled impulse-radio UWB ranging chip. The chip powers it down between puls
 also has to wake to a settled gain within 250 ns of PD release.
 
 The input stage is a common-gate nfet_01v8 in its own p-well inside a deep n-well. A res_high_po
-divider from its cascode drain holds the body 0.2 to 0.27 V above the source, which lowers the
+divider from its cascode drain holds the body 0.22 to 0.27 V above the source, which lowers the
 threshold and adds gmb to the input conductance at 1.2 V. A cascoded common-source stage with
 staggered drain tanks gives the gain, and a source follower drives 50 ohm. A bias bank fed from a
 100 uA bench reference, a body network and a fast-charge network bring the core up from power-down
@@ -31,17 +31,17 @@ is extracted, and the model is not built yet.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| S21, 3.2 to 4.7 GHz | 9 dB or more | 16.9 dB | ss_hot | schematic |
-| S11, 3.2 to 4.7 GHz | -7 dB or less | -10.3 dB | ff_cold | schematic |
-| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.88 dB | ss_hot | schematic |
-| Active power | 16 mW or less, tt | 14.2 mW | tt | schematic |
+| S21, 3.2 to 4.7 GHz | 9 dB or more | 15.2 dB | ss_hot | schematic |
+| S11, 3.2 to 4.7 GHz | -7 dB or less | -10.2 dB | ff_cold | schematic |
+| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.85 dB | ss_hot | schematic |
+| Active power | 16 mW or less, tt | 14.3 mW | tt | schematic |
 | Powered-down current | 2 uA or less, ff_hot | 0.56 uA | ff_hot | schematic, sequencer as RTL |
 | PD release to READY | 250 ns or less | 233.1 ns | ss_cold | schematic |
-| Level at READY against final | 1 dB or less | 0.04 dB | ss_hot | schematic |
-| Body above source | 0.2 to 0.35 V | 0.215 to 0.270 V | ss_cold, ff | schematic |
-| Rollett K, 0.1 to 20 GHz | above 1 | 812 | ff_cold | schematic |
-| Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.988 | ff_cold | schematic |
-| 4 GHz tone gain after READY | 9 dB or more | 20.9 dB | ss_hot | schematic |
+| Level at READY against final | 1 dB or less | 0.05 dB | ss_hot | schematic |
+| Body above source | 0.2 to 0.35 V | 0.219 to 0.274 V | ss_cold, ff | schematic |
+| Rollett K, 0.1 to 20 GHz | above 1 | 798 | ff_cold | schematic |
+| Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ff_cold | schematic |
+| 4 GHz tone gain after READY | 9 dB or more | 21.1 dB | ss_hot | schematic |
 | Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | schematic |
 
 The model rows, the sequencer's bench and flow rows, the layout and the planted faults are not built
