@@ -23,19 +23,18 @@ Rload OUT 0 50
 
 .control
 set num_threads=1
-save i(Vdd) VDD xdut.xs xdut.xcore.vb @m.xdut.xcore.xcg.xm1a.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcore.xcg.xm1b.msky130_fd_pr__nfet_01v8[id]
+save i(Vdd) VDD xdut.xs xdut.vb l.xdut.ls1#branch
 tran 1n 300n
 meas tran idd_avg avg i(Vdd) from=200n to=300n
 meas tran vdd_avg avg v(VDD) from=200n to=300n
 meas tran vs_avg avg v(xdut.xs) from=200n to=300n
-let vbs = v(xdut.xcore.vb) - v(xdut.xs)
+let vbs = v(xdut.vb) - v(xdut.xs)
 meas tran vbs_avg avg vbs from=200n to=300n
-meas tran im1a_avg avg @m.xdut.xcore.xcg.xm1a.msky130_fd_pr__nfet_01v8[id] from=200n to=300n
-meas tran im1b_avg avg @m.xdut.xcore.xcg.xm1b.msky130_fd_pr__nfet_01v8[id] from=200n to=300n
+meas tran ixs_avg avg l.xdut.ls1#branch from=200n to=300n
 let power_mw = -idd_avg * vdd_avg * 1000
 let vbs_v = vbs_avg
 let vs_mv = vs_avg * 1000
-let im1_ma = (im1a_avg + im1b_avg) * 1000
-print power_mw vbs_v vs_mv im1_ma
+let ixs_ma = ixs_avg * 1000
+print power_mw vbs_v vs_mv ixs_ma
 .endc
 .end

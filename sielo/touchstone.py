@@ -1,5 +1,6 @@
 """ngspice wrdata tables and two-port Touchstone files."""
 
+import io
 import math
 from pathlib import Path
 
@@ -100,8 +101,57 @@ def write_s2p(data_path, s2p_path, z0=50):
     return frequency, s
 
 
+# Touchstone 1.x option line: unit, parameter and format in any order, then R and its value
+FREQUENCY_UNITS = ("hz", "khz", "mhz", "ghz")
+PARAMETERS = ("s", "y", "z")
+FORMATS = ("ri", "ma", "db")
+TWO_PORT_VALUES = 9
+NOISE_VALUES = 5
+
+
+def parse_option_line(path, number, body):
+    """Return unit, parameter, format and reference resistance of an option line, with its defaults."""
+    option = {"unit": "ghz", "parameter": "s", "format": "ma", "resistance": 50.0}
+    seen = set()
+    tokens = body[1:].lower().split()
+    index = 0
+    while index < len(tokens):
+        token = tokens[index]
+        if token in FREQUENCY_UNITS:
+            key, value = "unit", token
+        elif token in PARAMETERS:
+            key, value = "parameter", token
+        elif token in ("g", "h"):
+            raise DataError(f"{path}:{number}: {token.upper()} parameters are not read, only S, Y and Z")
+        elif token in FORMATS:
+            key, value = "format", token
+        elif token == "r":
+            if index + 1 >= len(tokens) or not _is_number(tokens[index + 1]):
+                raise DataError(f"{path}:{number}: R without a reference resistance")
+            key, value = "resistance", float(tokens[index + 1])
+            if not (math.isfinite(value) and value > 0):
+                raise DataError(f"{path}:{number}: reference resistance {tokens[index + 1]} is not positive")
+            index += 1
+        else:
+            raise DataError(f"{path}:{number}: unknown option '{token}'")
+        if key in seen:
+            raise DataError(f"{path}:{number}: option line gives the {key} twice")
+        seen.add(key)
+        option[key] = value
+        index += 1
+    return option
+
+
 def check_s2p(path):
-    """Check a two-port Touchstone v1 file line by line and return its point count."""
+    """Check that a two-port Touchstone 1.x file is whole and return its count of network points."""
+    return _scan_s2p(path)[0]
+
+
+def _scan_s2p(path):
+    """Count the network points of a two-port Touchstone 1.x file and return them with its text.
+
+    Network lines hold 9 values. An optional noise block follows, with 5 values a line, and starts
+    where the frequency falls back to or below the last network frequency."""
     path = Path(path)
     try:
         lines = path.read_text().splitlines()
@@ -112,43 +162,63 @@ def check_s2p(path):
 
     declared = None
     option = None
-    frequency = []
+    network = []
+    noise = []
     for number, line in enumerate(lines, start=1):
-        body = line.split("!", 1)[0].strip()
-        comment = line.split("!", 1)[1].split() if "!" in line else []
-        if len(comment) == 2 and comment[0].lower() == "points" and comment[1].isdigit():
-            declared = int(comment[1])
+        body, _, comment = line.partition("!")
+        body = body.strip()
+        words = comment.split()
+        if len(words) == 2 and words[0].lower() == "points" and words[1].isdigit():
+            declared = int(words[1])
         if not body:
             continue
+        if body.startswith("["):
+            raise DataError(f"{path}:{number}: Touchstone 2 keyword '{body.split()[0]}' is not read")
         if body.startswith("#"):
             if option is not None:
                 raise DataError(f"{path}:{number}: second option line")
-            option = body.lower().split()
+            option = parse_option_line(path, number, body)
+            # scikit-rf takes only the customary order of the option line.
+            lines[number - 1] = "# {unit} {parameter} {format} R {resistance:.12g}".format(**option).upper()
             continue
         if option is None:
             raise DataError(f"{path}:{number}: data before the option line")
+
         fields = body.split()
-        if len(fields) != 9:
-            raise DataError(f"{path}:{number}: {len(fields)} values where a two-port line has 9")
         values = _numbers(path, number, fields)
-        frequency.append(values[0])
+        starts_noise = (
+            not noise and network and len(values) == NOISE_VALUES and values[0] <= network[-1]
+        )
+        if noise or starts_noise:
+            if len(values) != NOISE_VALUES:
+                raise DataError(f"{path}:{number}: {len(values)} values where a noise line has {NOISE_VALUES}")
+            noise.append(values[0])
+        elif len(values) != TWO_PORT_VALUES:
+            raise DataError(f"{path}:{number}: {len(values)} values where a two-port line has {TWO_PORT_VALUES}")
+        else:
+            network.append(values[0])
 
     if option is None:
-        raise DataError(f"{path}: no option line (# Hz S RI R 50)")
-    if option[:4] != ["#", "hz", "s", "ri"] or len(option) != 6 or option[4] != "r":
-        raise DataError(f"{path}: option line '{' '.join(option)}' is not '# Hz S RI R <z0>'")
-    if not frequency:
+        raise DataError(f"{path}: no option line (such as # GHz S MA R 50)")
+    if not network:
         raise DataError(f"{path}: no data lines")
-    if declared is not None and declared != len(frequency):
-        raise DataError(f"{path}: {len(frequency)} points where the header declares {declared}")
-    check_scale(path, np.array(frequency))
-    return len(frequency)
+    if declared is not None and declared != len(network):
+        raise DataError(f"{path}: {len(network)} points where the header declares {declared}")
+    check_scale(path, np.array(network))
+    if noise:
+        check_scale(path, np.array(noise), name="noise frequency")
+    return len(network), "\n".join(lines) + "\n"
 
 
 def read_s2p(path):
     """Read a two-port Touchstone file with scikit-rf after checking that it is whole."""
-    points = check_s2p(path)
-    network = skrf.Network(str(path))
+    points, text = _scan_s2p(path)
+    stream = io.StringIO(text)
+    stream.name = Path(path).name
+    try:
+        network = skrf.Network(stream)
+    except Exception as error:
+        raise DataError(f"{path}: scikit-rf could not read it ({error})") from None
     if network.nports != 2 or len(network.f) != points:
         raise DataError(f"{path}: scikit-rf read {network.nports} ports and {len(network.f)} points, expected 2 and {points}")
     return network

@@ -1,10 +1,10 @@
 * Sielo top: core with the four coils as lumped L and series R (Q of 8 at 4 GHz)
 
 .param q_coil=8 f_coil=4e9
-.param l_s1=8n l_d1=5n l_d2=4n l_p=1.5n
+.param l_s1=4.5n l_d1=5n l_d2=4n l_p=1.5n
 
 .subckt sielo_top RFIN OUT IBIAS PD FC PDS VDD VSS
-Xcore RFIN OUT XS XD1 XD2 XG5 IBIAS PD FC PDS VDD VSS sielo_core
+Xcore RFIN OUT XS XD1 XD2 XG5 VB IBIAS PD FC PDS VDD VSS sielo_core
 
 * Ls1, source coil
 Ls1 XS LS1_R {l_s1}
@@ -19,4 +19,9 @@ Rd2 LD2_R XD2 {2*3.14159265*f_coil*l_d2/q_coil}
 * Lp, series peaking into the follower
 Lp XD2 LP_R {l_p}
 Rp LP_R XG5 {2*3.14159265*f_coil*l_p/q_coil}
+
+* Well junctions of the M1 p-well and its deep n-well. The kit's pw2dn and ps2dn diodes stop the
+* operating point and Magic extracts neither, so their capacitance stands in here, outside the core.
+Cwell_pw VB VDD 300f
+Cwell_dnw VDD VSS 200f
 .ends sielo_top

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from sielo.rf import db20
+from conftest import CASES
 from sielo.touchstone import DataError, check_s2p, read_s2p, read_wrdata, write_s2p
 
 
@@ -122,3 +123,48 @@ def test_wrdata_reader_failures(tmp_path):
     no_names.write_text("1e9 0.1 0\n")
     with pytest.raises(DataError, match="wr_vecnames"):
         read_wrdata(no_names)
+
+
+# Files of other writers: every unit, format and reference resistance, and a noise block
+LPAD_S_50_OHM = two_port_s(1 + 30 / 100, 30.0, 1 / 100, 1.0)
+OTHER_WRITERS = ["lpad_ghz_ma.s2p", "lpad_mhz_db_r75.s2p", "lpad_khz_ri_default.s2p", "lpad_hz_ri_noise.s2p"]
+
+
+@pytest.mark.parametrize("name", OTHER_WRITERS)
+def test_other_writers_read(name):
+    network = read_s2p(CASES / name)
+    network.renormalize(50)
+
+    assert np.allclose(network.f, [1e9, 2e9, 3e9])
+    assert np.allclose(network.s, LPAD_S_50_OHM, atol=1e-4)
+
+
+def test_noise_block_is_kept():
+    network = read_s2p(CASES / "lpad_hz_ri_noise.s2p")
+    assert network.noisy
+    assert np.allclose(network.nfmin_db, 4.6)
+
+
+@pytest.mark.parametrize("name", OTHER_WRITERS)
+def test_other_writers_truncated_fail(name, tmp_path):
+    lines = (CASES / name).read_text().splitlines()
+    last = len(lines) - 1
+    cut = tmp_path / name
+    cut.write_text("\n".join(lines[:last] + [" ".join(lines[last].split()[:4])]) + "\n")
+    with pytest.raises(DataError, match="4 values where a (two-port|noise) line has"):
+        read_s2p(cut)
+
+
+def test_bad_option_lines_fail(tmp_path):
+    body = "1e9 0.1 0 0.5 0 0.5 0 0.2 0\n"
+    for option, message in [
+        ("# GHz S MA R", "R without a reference resistance"),
+        ("# GHz S XY R 50", "unknown option 'xy'"),
+        ("# GHz MHz S MA R 50", "gives the unit twice"),
+        ("# GHz H MA R 50", "H parameters are not read"),
+        ("# GHz S MA R -50", "not positive"),
+    ]:
+        path = tmp_path / "bad.s2p"
+        path.write_text(f"{option}\n{body}")
+        with pytest.raises(DataError, match=message):
+            read_s2p(path)

@@ -17,10 +17,10 @@ def printed(path):
 
 
 def stand_in(name):
-    """Capacitance in farads of a Cwell_ line in the cg_stage source."""
-    source = (ROOT / "xschem" / "src" / "cg_stage.cir").read_text()
-    match = re.search(rf"^{name} \S+ \S+ (\d+(?:\.\d+)?)f ", source, re.MULTILINE)
-    assert match, f"{name} is missing from cg_stage"
+    """Capacitance in farads of a Cwell_ line in the top netlist."""
+    source = (ROOT / "spice" / "sielo_top.spice").read_text()
+    match = re.search(rf"^{name} \S+ \S+ (\d+(?:\.\d+)?)f$", source, re.MULTILINE)
+    assert match, f"{name} is missing from sielo_top"
     return float(match.group(1)) * 1e-15
 
 
