@@ -9,7 +9,7 @@ CELLS := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists rtl sim wake mc check core model seq clean
+.PHONY: all netlists rtl sim wake mc noise-share loop crossings check core model seq clean
 .PRECIOUS: xschem/%.sch
 all: netlists rtl
 
@@ -40,6 +40,22 @@ wake: all
 
 mc: all
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
+
+# Noise contributions at the worst corner for noise
+noise-share: all
+	signoff sim $(CONFIG) noise_share --corner ss_hot
+	@cat build/signoff/sielo.sim.noise_share/spec/noise_share/ss_hot/post.log
+
+# Body-bias loop gain at tt and the two extremes of gmb
+loop: all
+	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) body_loop --corner $$corner || exit 1; done
+
+# Supply crossings that the locked corners leave out, run once while designing
+crossings: all
+	for bench in sparam noise power; do \
+	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.08 || exit 1; \
+	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.32 || exit 1; \
+	done
 
 # The test command
 check: all
