@@ -8,10 +8,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+DRAWN := sf_buffer cs_stage
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlists rtl sim wake mc noise-share loop crossings check core model seq clean
+.PHONY: all netlists gds rtl sim wake mc noise-share loop crossings check core model seq clean
 .PRECIOUS: xschem/%.sch
-all: netlists rtl
+all: netlists gds rtl
 
 include rtl/rtl.mk
 
@@ -27,6 +30,17 @@ build/xschem/%.spice: xschem/%.sch
 	cd xschem && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  -o $(CURDIR)/build/xschem --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch
 	@grep -q '^.subckt $* ' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# Drawn leaves: each script writes its GDS and nothing else. Magic goes on after a Tcl error,
+# so the old GDS is removed first, and Magic's log is shown only when no GDS came out.
+gds: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $@.log 2>&1 < /dev/null || true
+	@test -s $@ || { cat $@.log; rm -f $@.log; echo "magic wrote no $@"; exit 1; }
+	@rm -f $@.log
 
 rtl: build/rtl/sielo_seq_cosim.vvp rtl-check
 

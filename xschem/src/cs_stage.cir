@@ -10,12 +10,8 @@ XM3A CASC G3 VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 
 XM3B CASC G3 VSS VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; other half of M3
 XM4A XD2 VG4 CASC VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; low-Vth cascode, same width as M3
 XM4B XD2 VG4 CASC VSS sky130_fd_pr__nfet_01v8_lvt W=80 L=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 ; other half of M4
-XM4R VG3 VG4 CR3 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica cascode on the M4 gate line
-XM3R CR3 VG3 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one M3 finger beside M3, M3 over 32
+XM3R CR3 VG3 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; one-finger M3 replica beside M3, so the mirror sees the same surroundings
+XM4R VG3 VG4 CR3 VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; replica cascode beside M4
 XRD2 VDD XD2 VSS sky130_fd_pr__res_high_po W=6 L=1.02 ; 120 ohm, damps the Ld2 tank and sets the stage gain
 XCG4 VG4 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; cascode gate AC ground
-Cbottom_c1 XD1 VSS 15f ; C1 bottom plate on the tank node
-Cwire_g3 G3 VSS 5f ; gate strap
-Cwire_casc CASC VSS 5f ; M3 to M4 strap
-Cwire_xd2 XD2 VSS 20f ; drain strap to Ld2 and Lp pins
 .ends cs_stage
