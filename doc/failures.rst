@@ -76,6 +76,31 @@ one clock phase ran past the next PD rise and read 16.2 dB instead of 22.5 dB at
 read from 5 to 35 ns after the first READY, which comes at the same time at every corner because the
 release is placed against the clock.
 
+**Noise at ss_hot once the corners met both passive ends.** When ss_hot took low resistors and
+capacitors, NF read 6.29 dB at 4.7 GHz (noise at ss_hot). Two causes added up. The VG1 replica's
+600 ohm res_high_po fell with the resistor corner while the coil's resistance did not, so M1 ran at
+2.18 mA instead of 2.5 mA. And at 4.7 GHz the cascode node's capacitance let M2 add 23 % of the noise,
+beside M1's 45 %. Each step below was run as noise and sparam at ss_hot and ff_cold, with the
+band-worst NF at ss_hot after it.
+
+1. The replica moved into cg_stage with its source on XS, so it sees the VGS and VBS of M1 whatever
+   the coil's resistance is. M1 then tracks the replica within 4 %, but NF rose to 6.48 dB. The
+   replica now injects its noise at XS, and the per-device run puts it near 2 % of the output noise.
+2. M2 moved into M1's p-well with its body on VB, and the cascode line rose from 0.96 to 0.99 VDD.
+   The forward body lowers M2's VGS, and NF was 6.44 dB.
+3. M1 grew to 180 um in three instances with a 36-finger ratio to the replica, for a lower VGS and
+   more gm for its current (6.37 dB). M2 came down to 80 um (6.26 dB). At 60 um the cascode node fell
+   to 0.25 V and pushed M1 towards triode, which cost more than the smaller capacitance saved.
+4. Rd1 went from 1 kohm to 4 kohm, which raises the first stage's gain and cuts its own noise
+   (6.00 dB). Ls1 came down from 8 nH to 5 nH, which lowers its series resistance and so VS (5.77 dB).
+5. MP1 grew from 40 to 48 um, so M1 runs at 2.85 mA at ss_hot and 3.24 mA at tt, and Ls1 settled at
+   4.5 nH to hold S11 at ff_cold. NF at ss_hot is 5.57 dB and S11 at ff_cold -8.27 dB, with 14.8 mW
+   at tt.
+
+Two more changes were tried and dropped. A body ratio of 0.25 gained nothing and lifted the body to
+0.30 V at ff, and a 3 kohm resistor that lowered MP0's drain voltage to MP1's drove M1 to 4 mA at
+ff_cold and S11 to -7.5 dB.
+
 Simulator and tool behaviour
 ----------------------------
 

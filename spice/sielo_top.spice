@@ -20,8 +20,9 @@ Rd2 LD2_R XD2 {2*3.14159265*f_coil*l_d2/q_coil}
 Lp XD2 LP_R {l_p}
 Rp LP_R XG5 {2*3.14159265*f_coil*l_p/q_coil}
 
-* Well junctions of the M1 p-well and its deep n-well. The kit's pw2dn and ps2dn diodes stop the
-* operating point and Magic extracts neither, so their capacitance stands in here, outside the core.
-Cwell_pw VB VDD 300f
-Cwell_dnw VDD VSS 200f
+* Well junctions of the M1 p-well and its deep n-well at their drawn areas. The kit's pw2dn and ps2dn
+* diodes stop the operating point and Magic extracts no diode for either, so their capacitance stands
+* in here, outside the core. The extraction adds some well capacitance of its own on the same nets.
+Cwell_pw VB VDD 200f
+Cwell_dnw VDD VSS 110f
 .ends sielo_top

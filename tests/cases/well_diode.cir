@@ -8,13 +8,13 @@ Vxs XS 0 0.08
 Vdd VDD 0 1.2
 XRA XD1 VB 0 sky130_fd_pr__res_high_po w=0.35 l=83.76
 XRB VB XS 0 sky130_fd_pr__res_high_po w=0.35 l=24.14
-D1 VB VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=900 pj=120
+D1 VB VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=612.9 pj=102.4
 
 * junction capacitances at the same bias, read by a 1 MHz probe
 Vpw PW 0 dc 0.3 ac 1
-D2 PW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=900 pj=120
+D2 PW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=612.9 pj=102.4
 Vsub SUB 0 dc 0 ac 1
-D3 SUB VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1600 pj=160
+D3 SUB VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=798.5 pj=116
 
 .control
 set num_threads=1

@@ -12,6 +12,4 @@ XRFA FTOP VB VSS sky130_fd_pr__res_high_po W=1 L=23.03 ; 7.7 kohm, ten times bel
 XRFB VB FBOT VSS sky130_fd_pr__res_high_po W=1 L=6 ; 2.3 kohm, same ratio as the slow divider
 XMFBOT FBOT FAST XS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fast divider bottom switch, floats the tap when off
 XCB VB VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; 1.9 pF body bypass so gmb acts at RF
-Cwire_vb VB VSS 10f ; body strap across the p-well
-Cwire_top TOP VSS 3f ; switch to divider
 .ends body_net

@@ -13,10 +13,6 @@ XM1R CR1 VG1R XS VB sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=1
 XCIN XS RFIN sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.2 pF, about 15 ohm at 3.2 GHz
 XRD1 VDD XD1 VSS sky130_fd_pr__res_high_po W=4 L=45.4 ; 4 kohm, light damping of the Ld1 tank, high so its noise stays small at ss and 70 C
 XCG2 VG2 VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 ; cascode gate AC ground
-D1 VB VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=900 pj=120 ; isolated p-well of M1 and replica, 30 by 30 um
-D2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1600 pj=160 ; deep n-well to substrate, 40 by 40 um
-Cbottom_cin RFIN VSS 48f ; MIM bottom plate on the pad side
-Cwire_xs XS VSS 15f ; source strap and coil pin
-Cwire_casc CASC VSS 5f ; M1 to M2 strap
-Cwire_xd1 XD1 VSS 20f ; drain strap to Ld1 pin and C1
+D1 VB VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=612.9 pj=102.4 ; isolated p-well of M1, M2 and their replicas, 32.1 by 19.1 um inside the n-well ring
+D2 VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=798.5 pj=116 ; deep n-well to substrate, 35.5 by 22.5 um
 .ends cg_stage
