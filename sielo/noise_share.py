@@ -17,9 +17,14 @@ COIL_LOSS = {"rs1": "Ls1 loss", "rd1": "Ld1 loss", "rd2": "Ld2 loss", "rp": "Lp 
 
 
 def device_name(vector):
-    """The device that a contribution vector belongs to, with the bench's instance prefix dropped."""
+    """The device that a contribution vector belongs to, with the bench's instance prefix dropped.
+
+    An extraction numbers its devices (x17), so there they are grouped by leaf and model instead."""
     name = re.sub(r"^onoise[._]", "", vector)
+    model = MODEL_SUFFIX.search(name)
     name = MODEL_SUFFIX.sub("", name)
+    if model and re.search(r"\.x\d+$", name):
+        name = re.sub(r"\.x\d+$", "." + model.group(0).split("__")[-1], name)
     name = RESISTOR_PART.sub("", name)
     name = re.sub(r"^[a-z]\.", "", name)
     if re.fullmatch(r"xdut\.\w+", name):

@@ -22,6 +22,7 @@ def test_device_names_group_repeated_instances():
     assert device_name("onoise.m.xdut.xcore.xcg.xm1c.msky130_fd_pr__nfet_01v8") == "xcg.xm1"
     assert device_name("onoise.r.xdut.xcore.xcg.xrd1.rbody") == "xcg.xrd1"
     assert device_name("onoise_r.xdut.rd1") == "Ld1 loss"
+    assert device_name("onoise.m.xdut.xcore.xcg.x17.msky130_fd_pr__nfet_01v8_lvt") == "xcg.nfet_01v8_lvt"
 
 
 def test_contributions_that_do_not_add_up_fail(run_deck):
