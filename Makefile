@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cg_stage body_net cs_stage sf_buffer
+DRAWN := cg_stage body_net cs_stage sf_buffer bias_bank
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

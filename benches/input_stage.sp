@@ -1,6 +1,5 @@
 Sielo input stage: cg_stage and body_net between their coils, biased by bias_bank
 
-.include build/xschem/bias_bank.spice
 .include benches/include/reference.spice
 
 .param q_coil=8 f_coil=4e9 l_s1=4.5n l_d1=5n

@@ -29,9 +29,27 @@ XMB0_NEXT NB0_NEXT VG6_NEXT 0 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.3 nf=1 ad=1.
 Xsf_next XG5_NEXT OUT_NEXT VG6_NEXT VDD 0 sf_buffer
 Rload_next OUT_NEXT 0 50
 
+* bias_bank alone: 100 uA into IBIAS, released and out of fast charge. VG1R and VG3 each feed a
+* one-finger replica of M1 and of M3 under a replica cascode, as in cg_stage and cs_stage.
+Iibias VDD IBIAS 100u
+Vpds PDS 0 0
+Vpdsb PDS_B 0 {vdd}
+Vfast_bank FAST_BANK 0 0
+Vfastb_bank FAST_B_BANK 0 {vdd}
+Xbank IBIAS VG1 VG1R VG2 VG3 VG4 VG6_BANK PDS PDS_B FAST_BANK FAST_B_BANK VDD 0 bias_bank
+XM2R REP1_OUT VG2 CR1 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM1R CR1 VG1R 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Vgate1 REP1_OUT VG1R 0
+Vrep3 VG3_OUT VG3 0
+XM4R VG3_OUT VG4 CR3 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM3R CR3 VG3 0 0 sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .control
 set num_threads=1
 op
+let bank_vg3_ua = -1e6 * i(Vrep3)
+let bank_vg1r_ua = -1e6 * i(Vgate1)
+print bank_vg3_ua bank_vg1r_ua
 ac lin 1 4e9 4e9
 let sf_gain_db = vdb(OUT)
 let cs_gain_db = vdb(XD2)

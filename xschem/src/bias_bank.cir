@@ -38,7 +38,4 @@ XRF4 VCAS VG4 VSS sky130_fd_pr__res_high_po W=0.35 L=20.83 ; 20 kohm VG4 filter
 XMF4 VG4 FAST_B VCAS VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; PMOS bypass, the line sits near VDD
 XMCL4 VG4 PDS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; VG4 clamp
 
-Cwire_nib NIB VSS 10f ; reference line to M6
-Cwire_vg1 VG1 VSS 10f ; VG1 route to M1
-Cwire_vcas VCAS VSS 5f ; cascode line
 .ends bias_bank
