@@ -96,14 +96,20 @@ set xr [expr {$x0 + 21.49}]
 set xm2a [expr {$x0 + 4.025}]
 set xm2b [expr {$x0 + 12.075}]
 
-set mos {l 0.15 w 5 guard 0}
-device m1a sky130_fd_pr__nfet_01v8 $xa $y1 nf 12 {*}$mos
-device m1b sky130_fd_pr__nfet_01v8 $xb $y1 nf 12 {*}$mos
-device m1c sky130_fd_pr__nfet_01v8 $xc $y1 nf 12 {*}$mos
-device m1r sky130_fd_pr__nfet_01v8 $xr $y1 nf 1 {*}$mos
-device m2a sky130_fd_pr__nfet_01v8_lvt $xm2a $y2 nf 8 {*}$mos
-device m2b sky130_fd_pr__nfet_01v8_lvt $xm2b $y2 nf 8 {*}$mos
-device m2r sky130_fd_pr__nfet_01v8_lvt $xr $y2 nf 1 {*}$mos
+# The generator's viasrc sets the metal 1 on the odd strips, which are the drains here (CASC in
+# M1, XD1 in M2). It covers only their top fifth to third, so it no longer runs beside the sources'
+# metal, and that halves the strips' coupling to the sources. The sources keep full metal, because
+# local interconnect alone there would put about half an ohm in series with XS and degenerate M2,
+# and a C-only extraction would not show it.
+set lower {l 0.15 w 5 guard 0 viasrc -20}
+set upper {l 0.15 w 5 guard 0 viasrc -30}
+device m1a sky130_fd_pr__nfet_01v8 $xa $y1 nf 12 {*}$lower
+device m1b sky130_fd_pr__nfet_01v8 $xb $y1 nf 12 {*}$lower
+device m1c sky130_fd_pr__nfet_01v8 $xc $y1 nf 12 {*}$lower
+device m1r sky130_fd_pr__nfet_01v8 $xr $y1 nf 1 {*}$lower
+device m2a sky130_fd_pr__nfet_01v8_lvt $xm2a $y2 nf 8 {*}$upper
+device m2b sky130_fd_pr__nfet_01v8_lvt $xm2b $y2 nf 8 {*}$upper
+device m2r sky130_fd_pr__nfet_01v8_lvt $xr $y2 nf 1 {*}$upper
 
 # The kit's generators stop a MIM at 30 um and their narrowest resistor at 0.35 um wide, so wmax
 # and lmax are raised to draw the schematic's sizes. Magic still extracts cap_mim_m3_1 and
@@ -141,32 +147,35 @@ stack 1 2 [expr {$xr + 2.5}] [expr {$y2 - 0.3}] [expr {$xr + 3.0}] [expr {$y2 + 
 # M1 sources (XS) and drains (CASC), M1R drain (CR1)
 foreach cx [list $xa $xb $xc] {
     strips_to_m2 $cx 12 0 [expr {$y1 - 2.1}] [expr {$y1 - 0.7}]
-    strips_to_m2 $cx 12 1 [expr {$y1 + 0.7}] [expr {$y1 + 2.1}]
+    strips_to_m2 $cx 12 1 [expr {$y1 + 1.75}] [expr {$y1 + 2.35}]
 }
 strips_to_m2 $xr 1 0 [expr {$y1 - 2.1}] [expr {$y1 - 0.7}]
 strips_to_m2 $xr 1 1 [expr {$y1 + 0.7}] [expr {$y1 + 2.1}]
 rect m2 [expr {[strip $xa 12 0] - 0.2}] [expr {$y1 - 2.2}] [expr {[strip $xr 1 0] + 0.2}] [expr {$y1 - 0.6}]
-rect m2 [expr {[strip $xa 12 1] - 0.2}] [expr {$y1 + 0.6}] [expr {[strip $xc 12 11] + 0.2}] [expr {$y1 + 2.2}]
+rect m2 [expr {[strip $xa 12 1] - 0.2}] [expr {$y1 + 1.65}] [expr {[strip $xc 12 11] + 0.2}] [expr {$y1 + 2.45}]
 rect m2 [expr {$xr + 0.04}] [expr {$y1 + 0.6}] [expr {$xr + 0.9}] [expr {$y1 + 2.2}]
 
 # M2 sources (CASC) and drains (XD1), M2R source (CR1) and drain (VG1R)
 foreach cx [list $xm2a $xm2b] {
-    strips_to_m2 $cx 8 0 [expr {$y2 - 2.1}] [expr {$y2 - 0.7}]
-    strips_to_m2 $cx 8 1 [expr {$y2 + 0.7}] [expr {$y2 + 2.1}]
+    strips_to_m2 $cx 8 0 [expr {$y2 - 2.1}] [expr {$y2 - 1.2}]
+    strips_to_m2 $cx 8 1 [expr {$y2 + 1.45}] [expr {$y2 + 2.35}]
 }
 strips_to_m2 $xr 1 0 [expr {$y2 - 2.1}] [expr {$y2 - 0.7}]
 strips_to_m2 $xr 1 1 [expr {$y2 + 0.7}] [expr {$y2 + 2.1}]
-rect m2 [expr {[strip $xm2a 8 0] - 0.2}] [expr {$y2 - 2.2}] [expr {[strip $xm2b 8 8] + 0.2}] [expr {$y2 - 0.6}]
-rect m2 [expr {[strip $xm2a 8 1] - 0.2}] [expr {$y2 + 0.6}] [expr {[strip $xm2b 8 7] + 0.2}] [expr {$y2 + 2.2}]
+rect m2 [expr {[strip $xm2a 8 0] - 0.2}] [expr {$y2 - 2.2}] [expr {[strip $xm2b 8 8] + 0.2}] [expr {$y2 - 1.1}]
+rect m2 [expr {[strip $xm2a 8 1] - 0.2}] [expr {$y2 + 1.35}] [expr {[strip $xm2b 8 7] + 0.2}] [expr {$y2 + 2.45}]
 rect m2 [expr {$xr - 0.45}] [expr {$y2 - 2.2}] [expr {$xr + 0.9}] [expr {$y2 - 0.6}]
 rect m2 [expr {$xr + 0.04}] [expr {$y2 + 0.6}] [expr {$xr + 2.0}] [expr {$y2 + 2.2}]
 
 # CASC straps, M1 drains to M2 sources
-foreach offset {3.0 6.5 10.0 13.3} {
+# Three straps carry the 3 mA. The drain band over M1 is narrow, so it widens under each strap to
+# take two rows of via 2.
+foreach offset {3.5 8.0 12.5} {
     set x [expr {$x0 + $offset}]
-    rect m3 [expr {$x - 0.75}] [expr {$y1 + 0.6}] [expr {$x + 0.75}] [expr {$y2 - 0.6}]
-    rect via2 [expr {$x - 0.65}] [expr {$y1 + 0.7}] [expr {$x + 0.65}] [expr {$y1 + 2.1}]
-    rect via2 [expr {$x - 0.65}] [expr {$y2 - 2.1}] [expr {$x + 0.65}] [expr {$y2 - 0.7}]
+    rect m2 [expr {$x - 0.75}] [expr {$y1 + 1.45}] [expr {$x + 0.75}] [expr {$y1 + 2.45}]
+    rect m3 [expr {$x - 0.75}] [expr {$y1 + 1.45}] [expr {$x + 0.75}] [expr {$y2 - 1.1}]
+    rect via2 [expr {$x - 0.65}] [expr {$y1 + 1.55}] [expr {$x + 0.65}] [expr {$y1 + 2.35}]
+    rect via2 [expr {$x - 0.65}] [expr {$y2 - 2.1}] [expr {$x + 0.65}] [expr {$y2 - 1.2}]
 }
 
 # CR1 strap, M1R drain to M2R source
@@ -195,8 +204,8 @@ rect via4 43.5 0.5 83.5 3.5
 # XD1: M2 drains up to the band over the block, the band to RD1 and the right edge
 foreach offset {3.3 6.5 10.0 13.0} {
     set x [expr {$x0 + $offset}]
-    rect m3 [expr {$x - 0.7}] [expr {$y2 + 0.6}] [expr {$x + 0.7}] 38.8
-    rect via2 [expr {$x - 0.6}] [expr {$y2 + 0.7}] [expr {$x + 0.6}] [expr {$y2 + 2.1}]
+    rect m3 [expr {$x - 0.7}] [expr {$y2 + 1.35}] [expr {$x + 0.7}] 38.8
+    rect via2 [expr {$x - 0.6}] [expr {$y2 + 1.45}] [expr {$x + 0.6}] [expr {$y2 + 2.35}]
     rect via3 [expr {$x - 0.6}] 33.5 [expr {$x + 0.6}] 38.3
 }
 rect m4 60.0 33.0 120.0 39.0
