@@ -2,8 +2,8 @@ Sielo body-bias loop gain, M1 through XD1 and the divider back to the body
 
 .include benches/include/reference.spice
 
-.param q_coil=8 f_coil=4e9
-.param l_s1=4.5n l_d1=5n l_d2=4n l_p=1.5n
+* coil values from the top netlist
+.include spice/sielo_top.spice
 
 * supplies and reference
 Vdd VDD 0 {vdd}

@@ -2,7 +2,8 @@ Sielo input stage: cg_stage and body_net between their coils, biased by bias_ban
 
 .include benches/include/reference.spice
 
-.param q_coil=8 f_coil=4e9 l_s1=4.5n l_d1=5n
+* coil values from the top netlist
+.include spice/sielo_top.spice
 
 * supplies and reference
 Vdd VDD 0 {vdd}

@@ -1,7 +1,7 @@
 * Sielo top: core with the four coils as lumped L and series R (Q of 8 at 4 GHz)
 
 .param q_coil=8 f_coil=4e9
-.param l_s1=4.5n l_d1=4.6n l_d2=4n l_p=1.5n
+.param l_s1=4n l_d1=4.8n l_d2=4.4n l_p=1.5n
 
 .subckt sielo_top RFIN OUT IBIAS PD FC PDS VDD VSS
 Xcore RFIN OUT XS XD1 XD2 XG5 VB IBIAS PD FC PDS VDD VSS sielo_core
