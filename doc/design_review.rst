@@ -21,10 +21,10 @@ a second reading of the plan and are kept here in our own words.
        body sits only 0.19 V above the source at ss, 1.08 V, and a replica with its source at VSS
        runs M1 about 40 % low.
      - serious
-     - Both dividers return to XS. The VG1 replica has 600 ohm of res_high_po in its source, 24 times
-       the 25 ohm of our 8 nH Ls1, for an M1 of 24 replica fingers.
-     - body_bias at all five corners (0.219 to 0.274 V); power prints VS and the M1 current beside
-       vbs_v
+     - Both dividers return to XS. The VG1 replica now sits in cg_stage beside M1 with its source on
+       XS, so it sees M1's VGS and VBS whatever the coil's resistance (C1 below).
+     - body_bias at all five corners on the extracted leaves; power prints VS and the current in Ls1
+       beside vbs_v
    * - R2
      - A 1 ns PD pulse while READY is high drops the bias lines at once but may reset only some of the
        sequencer's flops, so READY can stay high over a disturbed core.
@@ -60,9 +60,10 @@ a second reading of the plan and are kept here in our own words.
      - At ss with low resistors the tank resistors are 14.8 % low and band-worst S21 drops by about
        2 dB.
      - moderate
-     - Locked-corner S21 budget raised to 12.5 dB, and the crossing is to be run.
-     - open: the crossings are not run yet (pending item crossings); worst locked-corner S21 is
-       15.2 dB at ss_hot
+     - The locked ss_hot now has low passives, so the case is a locked corner. The schematic was
+       brought back to 11 dB or more there (C1).
+     - s21 at ss_hot on every CI run; the two supply crossings, ff at 1.08 V and 70 C and ss at
+       1.32 V and 0 C, run once by ``make crossings`` (below)
    * - R8
      - At ff and 1.32 V the body could reach 0.30 to 0.33 V, past the 0.3 V for which the device
        model is meant.
