@@ -8,21 +8,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-DRAWN := cg_stage body_net cs_stage sf_buffer bias_bank
+DRAWN := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlists gds rtl sim wake mc noise-share loop crossings check core model seq clean
-.PRECIOUS: xschem/%.sch
 all: netlists gds rtl
 
 include rtl/rtl.mk
 
 # Schematics and netlists
 netlists: $(NETLISTS)
-
-xschem/%.sch: xschem/src/%.cir xschem/draw.py
-	python3 xschem/draw.py $<
 
 # xschem keeps its state under HOME, so it gets one inside build.
 build/xschem/%.spice: xschem/%.sch
