@@ -11,9 +11,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 DRAWN := cg_stage body_net cs_stage sf_buffer bias_bank ctrl_buf
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LAYOUT := build/gds/sielo_core.gds
+CORE_NETLIST := build/core/sielo_core.spice
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds rtl sim wake mc noise-share loop crossings check core model seq clean
-all: netlists gds rtl
+.PHONY: all netlists gds rtl sim wake mc noise-share loop crossings check core layout-plot model seq clean
+all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST)
 
 include rtl/rtl.mk
 
@@ -38,6 +41,27 @@ build/gds/%.gds: layout/%.tcl
 	@test -s $@ || { cat $@.log; rm -f $@.log; echo "magic wrote no $@"; exit 1; }
 	@rm -f $@.log
 
+# Assembled core: its script reads the leaves' GDS, and LVS reads the leaf netlists with the core's
+# own subcircuit. The Cstrap lines are the leaf-level benches' estimates of the straps, which the
+# extraction of the drawn core replaces.
+$(CORE_LAYOUT): $(LAYOUTS)
+
+$(CORE_NETLIST): $(NETLISTS) spice/sielo_core.spice
+	@mkdir -p build/core
+	cat $(NETLISTS) > $@.tmp
+	grep -v '^Cstrap_' spice/sielo_core.spice >> $@.tmp
+	mv $@.tmp $@
+
+core: $(CORE_LAYOUT) $(CORE_NETLIST)
+	signoff run signoff/sielo_leaves.toml
+	signoff run signoff/sielo_core.toml
+
+# Picture of the core for the documentation
+layout-plot: doc/sielo_core_layout.png
+
+doc/sielo_core_layout.png: $(CORE_LAYOUT) layout/plot_core.py
+	$(PYTHON_EXE) layout/plot_core.py $(CORE_LAYOUT) $@
+
 rtl: build/rtl/sielo_seq_cosim.vvp rtl-check
 
 # Benches while designing
@@ -60,11 +84,16 @@ noise-share: all
 loop: all
 	for corner in tt ss_hot ff_cold; do signoff sim $(CONFIG) body_loop --corner $$corner || exit 1; done
 
-# Supply crossings that the locked corners leave out, run once while designing
+# Supply crossings that the locked corners leave out, run once while designing: each leaf's own
+# bench, then the whole circuit's S-parameters, noise and power
 crossings: all
-	for bench in sparam noise power; do \
-	  signoff sim $(CONFIG) $$bench --corner ff_hot --at vdd=1.08 || exit 1; \
-	  signoff sim $(CONFIG) $$bench --corner ss_cold --at vdd=1.32 || exit 1; \
+	for crossing in "ff_hot --at vdd=1.08" "ss_cold --at vdd=1.32"; do \
+	  for bench in input_stage leaves ctrl_leaf; do \
+	    signoff sim signoff/sielo_leaves.toml $$bench --corner $$crossing || exit 1; \
+	  done; \
+	  for bench in sparam noise power; do \
+	    signoff sim $(CONFIG) $$bench --corner $$crossing || exit 1; \
+	  done; \
 	done
 
 # The test command
@@ -74,7 +103,7 @@ check: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-core model seq:
+model seq:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
