@@ -15,7 +15,7 @@ CORE_LAYOUT := build/gds/sielo_core.gds
 CORE_NETLIST := build/core/sielo_core.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds rtl sim wake mc noise-share loop crossings check core layout-plot model seq clean
+.PHONY: all netlists gds rtl sim wake mc noise-share loop crossings schematic check core layout-plot model seq clean
 all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST)
 
 include rtl/rtl.mk
@@ -95,6 +95,13 @@ crossings: all
 	    signoff sim $(CONFIG) $$bench --corner $$crossing || exit 1; \
 	  done; \
 	done
+
+# Every bench on the schematics alone, with no wiring, for the schematic column of the results
+schematic: all
+	for bench in sparam noise power pdown wake glitch ctrl_buf body_loop; do \
+	  signoff sim $(CONFIG) $$bench --schematic || exit 1; \
+	done
+	signoff sim $(CONFIG) mc --corner ss_cold --samples 30 --schematic
 
 # The test command
 check: all

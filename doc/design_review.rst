@@ -4,7 +4,7 @@ Design review
 The plan was reviewed against the requirements before design work, by working concrete cases through
 it. Each finding below is a case that the plan failed, with its severity, the fix that the design
 carries and the test or run that covers it now. The runs are those of ``signoff run
-signoff/sielo.toml`` in CI, on the schematic, unless the row says otherwise. Cases 4.1 to 4.3 came from
+signoff/sielo.toml`` in CI, on the extracted leaves, unless the row says otherwise. Cases 4.1 to 4.3 came from
 a second reading of the plan and are kept here in our own words.
 
 .. list-table::
@@ -55,7 +55,7 @@ a second reading of the plan and are kept here in our own words.
      - moderate
      - Budget restated, no register stage added.
      - ready_time at all five corners, with release 2 placed so that PDS falls just after an edge
-       (223.9 to 233.1 ns)
+       (225.0 to 237.6 ns)
    * - R7
      - At ss with low resistors the tank resistors are 14.8 % low and band-worst S21 drops by about
        2 dB.
@@ -69,7 +69,7 @@ a second reading of the plan and are kept here in our own words.
        model is meant.
      - moderate
      - k = 0.23 in both dividers.
-     - body_bias at all five corners, highest 0.274 V at ff_cold
+     - body_bias at all five corners, highest 0.278 V at ff_cold
    * - 4.1
      - Nothing shows the sequencer's gates working at ss, 1.08 V, 0 C, where the high-threshold PMOS
        of the hd cells run near threshold and a 5 ns PDS pulse may be too short to clear READY.
@@ -84,7 +84,7 @@ a second reading of the plan and are kept here in our own words.
      - The wake bench makes two releases in one run, placed by the PDS fall: 2 ns before an edge and
        2 ns after one. A copy of ctrl_buf in the bench measures the stretch so the releases follow it
        at every corner. ready_ns and settle_db are the worst of the two.
-     - ready_time and ready_settled at all five corners; the short release reads 199.8 ns at tt
+     - ready_time and ready_settled at all five corners; the short release reads 201.5 ns at tt
    * - 4.3
      - Reading the final level near the end of the run can compare READY with a level that is still
        moving, and a level above the final one read as a negative difference passes.
@@ -93,3 +93,119 @@ a second reading of the plan and are kept here in our own words.
        low and the sequencer in reset so FC is low. settle_db is the absolute difference in dB.
      - ready_settled at all five corners; ``tests/test_wake.py`` holds a level 2 dB high and one 2 dB
        low to the same figure
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was run outside CI and its netlists and waveforms were read. The locked
+corners changed after it, so that ss_hot has low passives and ff_cold high ones. The figures in the
+last column come from ``signoff run signoff/sielo.toml`` in ``.ci/run``, on the extracted leaves,
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - At ss, 1.08 V, 70 C with low passives, NF is 6.29 dB at 4.7 GHz and S21 12.3 dB at 3.2 GHz. The
+       replica's resistor falls with the resistor corner while the coil's resistance does not, so M1
+       runs low.
+     - serious
+     - The replica sits in cg_stage with its source on XS. M1 is 180 um at about 3 mA, M2 80 um in
+       M1's p-well, Rd1 4 kohm and MP1 48 um, and the coils were retuned on the extraction. The steps
+       and the two changes that were dropped are in the failure notes.
+     - nf, s21 and s11 at all five corners: NF 5.85 dB at ss_hot, S21 14.5 dB at ss_hot, S11
+       -8.55 dB at ff_cold. Before drawing, the schematic with its wire estimates read 5.57 dB,
+       11 dB or more and -8.27 dB.
+   * - C2
+     - Noise at ss_hot and 4 GHz: M1 56 %, M2 19 %, Ld1 with Rd1 15 %, M3 4 %. The cascode node's
+       capacitance lets M2's noise through.
+     - note
+     - M2 in M1's p-well at 80 um, Rd1 4 kohm, the spread of M1's current narrowed by the replica on
+       XS, and cg_stage's drain strips trimmed to cut the cascode node from 63 to 41 fF.
+     - ``make noise-share``, with its table at ss_hot in the noise notes (``doc/noise.rst``)
+   * - C3
+     - A PD pulse of about 0.218 ns at ss_cold leaves a 0.665 V runt on PDS while the clamps already
+       pull the bias lines.
+     - serious
+     - A latch decides behind an input filter and only its full-swing output empties the timing
+       capacitor, so a pulse either does nothing or gives a full stretch.
+     - ctrl_runt and ctrl_stretch at all five corners from the ctrl_buf width sweep: the largest runt
+       is 33 uV (ff_hot), the shortest stretch 7.3 ns (ff_hot); glitch rerun at tt 232.2 ns
+   * - C4
+     - The Touchstone reader refuses valid two-port files in other units, formats and reference
+       resistances, and with a noise block.
+     - moderate
+     - The reader checks completeness in a format-independent way and hands the file to scikit-rf
+       with its option line in the customary order.
+     - ``tests/test_touchstone.py``: one file of each form in ``tests/cases``, read against the
+       pad's ABCD matrix, and each truncated in turn
+   * - C5
+     - The leaf schematics were written from SPICE sources by a script.
+     - moderate
+     - The six ``.sch`` files are the sources, drawn by hand with the signal path wired; the sources
+       and their writer are gone.
+     - xschem netlists of every leaf in each build, and LVS of every leaf and of the core
+   * - C6
+     - The combined models' pw2dn series resistance puts the body at 0.78 V at the operating point.
+     - note
+     - The well stand-ins sit in ``spice/sielo_top.spice`` at the drawn well areas, with VB a port of
+       the core.
+     - vbs_v at all five corners on the extraction (0.222 to 0.278 V); the well_diodes row on the
+       pending list
+   * - C7
+     - READY comes one cycle after FC falls, while the output settles about 3 ns after it.
+     - note
+     - None. The cycle is the margin for the hardened sequencer's gates at 1.08 V.
+     - ready_time at all five corners (237.6 ns at ss_cold); seq_gates_low_supply stays on the
+       pending list
+
+Crossings
+---------
+
+The locked corners meet both passive ends at each process corner. The two supply crossings that they
+leave out were run once with ``make crossings``, on the extracted leaves: each leaf's own bench from
+``signoff/sielo_leaves.toml``, then the whole circuit's S-parameters, noise and power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ff, 1.08 V, 70 C, low passives
+     - ss, 1.32 V, 0 C, high passives
+   * - Band-worst S21
+     - 15.0 dB
+     - 22.1 dB
+   * - Band-worst S11
+     - -11.5 dB
+     - -8.6 dB
+   * - Band-worst NF
+     - 5.59 dB
+     - 4.08 dB
+   * - Body above source
+     - 0.224 V
+     - 0.278 V
+   * - Active power
+     - 12.7 mW
+     - 16.4 mW
+   * - Input stage gain to XD1 at 4 GHz
+     - 12.3 dB
+     - 13.9 dB
+   * - Follower and gain stage at 4 GHz
+     - -5.8 dB and 6.8 dB
+     - -5.3 dB and 11.2 dB
+   * - Current into the M3 replica
+     - 128 uA
+     - 133 uA
+   * - PDS pulse for a 1 ns PD pulse
+     - 10.3 ns
+     - 12.4 ns
+
+Every binding row and every leaf row holds at both crossings. Active power at ss, 1.32 V, 0 C is
+16.4 mW, over the 16 mW that the specification sets at the typical corner only, because the PMOS
+mirrors deliver more current at the higher supply.

@@ -97,6 +97,12 @@ band-worst NF at ss_hot after it.
    4.5 nH to hold S11 at ff_cold. NF at ss_hot is 5.57 dB and S11 at ff_cold -8.27 dB, with 14.8 mW
    at tt.
 
+Once the leaves were drawn, the extraction added capacitance on XD1 and the cascode node, and NF at
+ss_hot read 5.96 dB with the strap estimates in place. The coils, which sit outside the core, were
+swept on the extraction (Ls1 4 to 5 nH, Ld1 4.4 to 4.8 nH, Ld2 3.6 to 4.4 nH) and settled at 4, 4.8
+and 4.4 nH, which gives 5.85 dB at ss_hot on the extracted leaves. The bare schematic, with no
+wiring at all, reads 5.88 dB there (make schematic), with its tanks tuned for the extracted capacitance.
+
 Two more changes were tried and dropped. A body ratio of 0.25 gained nothing and lifted the body to
 0.30 V at ff, and a 3 kohm resistor that lowered MP0's drain voltage to MP1's drove M1 to 4 mA at
 ff_cold and S11 to -7.5 dB.
@@ -134,3 +140,99 @@ in the plan, because the ss PMOS gives only about 13 uA/um at 1.08 V. The output
 pre-drivers were made 1.5 to 2.5 times wider, keeping 0.18 um on those that are off at power-down. The
 slowest edge is now 0.48 ns at ss 1.08 V 0 C and 0.16 ns at ff 1.32 V 70 C, and the cell's powered-down
 current at ff 70 C is 0.011 uA.
+
+**Runt on PDS near the trip width.** The stretcher let PD discharge the timing capacitor C1 directly,
+so a pulse near the trip width left C1 half empty and the inverter chain followed it linearly. At
+ss_cold a 0.218 ns pulse left PDS at 0.665 V, below the sequencer's threshold, while the clamps
+already pulled the bias lines. Three fixes failed before the one that went in, each in the ctrl_buf
+bench's width sweep.
+
+1. A Schmitt trigger on the timing node, sized for wide hysteresis, tripped only at 640 ps at tt and
+   still left runts of 1.1 V, because near its fold the sense node rose more slowly than C1 recharged
+   through the threshold band. Balanced sizes regenerated faster but left too little hysteresis at
+   ff_hot to hold 5 ns from a partly emptied C1.
+2. Feedback from the sense node onto C1 through a window-gated NMOS still gave 1 V runts within
+   0.01 ps of the trip width. The feedback device sat near its threshold at the metastable point, and
+   C1 set a loop time constant near 0.5 ns, so the window closed before the loop decided.
+3. A small latch set by a 1 um NMOS against its own 3 um PMOS sat near 0.5 V while PD was high and hung
+   for several nanoseconds.
+
+The stretcher now decides on a small latch behind an 8 kohm input filter, and only the latch's
+full-swing output empties C1, which then recharges through R1 as before. A header PMOS driven by the
+filtered PD cuts the latch's opposing PMOS off while PD is high, so the set acts alone, and a
+three-inverter window clears the latch about 1 ns after it fires. With regular-threshold latch devices
+a pulse within 0.002 ps of the trip width held the latch at mid-supply for more than 60 ns at
+ss_cold, because both devices sit below threshold at 0.54 V there. The latch devices are now
+low-threshold, and their PMOS devices 1 um long at L = 0.5 um, because at 2 um and L = 0.35 um they
+leaked 0.35 uA each at ff_hot.
+
+**Latch state at the bench's operating point.** The ctrl_buf bench first started each run from an
+operating point with PD low, which at ff_hot left the latch set, so PDS started high. Each run now
+starts powered down and releases PD at 2 ns, which is also how the macro starts.
+
+**Comparisons in ngspice's control language.** Inside ``let``, ``>`` is output redirection:
+``let tripped = pds_max > half`` wrote a file named ``half`` and left ``tripped`` equal to
+``pds_max``. The bench compares with nested ``if`` statements. A PULSE source with zero width also
+holds its high level for the whole run, so the shortest bench pulse keeps 1 fs of top.
+
+Layout
+------
+
+The leaves are drawn by Magic Tcl scripts on the kit's device generators. These are the traps that
+cost a DRC or LVS run on the way, each with the fix that the scripts now carry.
+
+**Short res_high_po fails DRC.** The generator draws the body 0.16 um shorter than L, so RG5 at
+L = 0.5 um gave a 0.34 um body against the 0.35 um minimum. RG5 is now 0.51 um long in schematic and
+layout alike.
+
+**Generator size caps.** cap_mim_m3_1 stops at 30 um a side and each res_high_po generator at its own
+width, and a larger size is clamped with only a note on standard error. The scripts pass ``wmax`` and
+``lmax`` so CIN is drawn at 40 by 40 um and RD1 at 4 um wide, and Magic extracts the drawn sizes.
+
+**Extracted poly resistors read high.** Magic extracts a 0.35 um res_high_po as the
+res_high_po_0p35 model, which adds about 590 ohm of heads to 1112 ohm/um, where the schematic's
+res_high_po gave R1 in ctrl_buf about 57 kohm. The extraction gives 65 kohm, so the stretch is about
+13 % longer on the extraction (20.6 ns against 16.6 ns at ss_cold). We kept the drawn length, because
+the wake budget still holds with READY at 237.6 ns at ss_cold, and the shortest stretch at ff_hot is
+7.3 ns against the 5 ns row.
+
+**Via on a MIM top plate.** Magic refuses a via4 stacked on the capacitor's contact ("Can't overlap
+those layers"), and unrelated metal3 must keep 1.2 um from the bottom plate and 1.34 um from capm. The
+scripts take each top plate out on a metal4 tongue past the capacitor and keep via stacks clear of it.
+A via placed on a MIM's pin box also missed the plate's metal4 twice in the core, which split VG1 and
+VG2 in LVS, so the core script places its vias on the plate's merged polygon.
+
+**Guard rings and gate pads.** Rings of two generated cells that overlap, or abut at unequal heights,
+misalign their contacts (licon.1 to licon.3, difftap.3), and abutted rings leave a 50 nm metal1 gap
+(m1.2). Cells now abut only at equal height or stand 0.5 um apart, with one metal1 bar painted along
+each row of shared ring sides. An unused gate contact of a short device is under metal1's minimum
+area, so the scripts widen it.
+
+**Via1 on narrow stripes.** The generators' source and drain stripes and ring bars are 0.23 um wide,
+narrower than a 0.26 um via1, so Magic's enclosure rule (via.5a) failed about 300 times in ctrl_buf.
+Each via1 now sits on metal1 as wide as the via, carried 0.06 um past its ends.
+
+**Gate links shorted by a neighbour.** For more than one finger at L under 0.26 um the generator
+alternates gate contacts between the two ends, so each end needs a strap and a metal1 link on the
+ring side. A shorter neighbour's ring bar landed on that link in ctrl_buf, and LVS reported VDD and
+VSS shorted.
+
+**Cascode node capacitance.** The first cg_stage layout put 63 fF on CASC, 35 fF of it coupling to XS
+along the interleaved drain and source strips of M1, and the extracted NF at ss_hot read 5.87 dB
+against 5.57 dB on the schematic. The drain strips of M1 and M2 now carry metal1 only over their top
+part, and fewer, shorter straps join them, which brought CASC to 41 fF. NF barely moved (5.83 dB),
+because even with every CASC wiring capacitance deleted NF read 5.68 dB. The source strips keep full
+metal, because local interconnect at 12.8 ohm per square would add real resistance in series with XS
+that a C-only extraction does not show.
+
+**Generator strip order.** ``viasrc`` and ``viadrn`` follow the generator's even and odd strips, not
+the circuit's source and drain, and in M1 and M2 the even strips are the sources. A positive value
+draws metal on the bottom of the strip and a negative one on the top.
+
+**A bench deck rerun by hand.** Running a bench's ``run.sp`` with ngspice directly gave NF 0.05 dB
+higher than signoff, because ngspice then misses the kit's ``spinit``. Hand reruns copy that file in
+as ``.spiceinit`` first.
+
+**Shared bias node in a leaf bench.** Two followers that shared one VG6 node in the leaf bench
+coupled each other's signal through the gate bypass, so the buffer read -4.77 dB instead of -5.28 dB.
+Each device under test in a leaf bench now has its own mirror.

@@ -1,48 +1,6 @@
 # bias_bank: PMOS row on top, resistor array over the NMOS row, CG1 beside them
 
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Metal margins cover each via's surround and its one-direction extension.
-proc via {cut x1 y1 x2 y2} {
-    array set metals {via1 {m1 m2 0.06} via2 {m2 m3 0.05} via3 {m3 m4 0.05} via4 {m4 m5 0.12}}
-    lassign $metals($cut) lower upper margin
-    foreach layer [list $lower $upper] {
-        rect $layer [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
-    }
-    rect $cut $x1 $y1 $x2 $y2
-}
-
-proc stack {cuts x1 y1 x2 y2} {
-    foreach cut $cuts { via $cut $x1 $y1 $x2 $y2 }
-}
-
-# Device placed by the centre of its bounding box, or by its lower-left corner with corner 1,
-# after a turn in degrees or a flip. Box values come in Magic's internal unit of 5 nm.
-proc place {name device x y {turn 0} {corner 0} args} {
-    box 0 0 0 0
-    magic::gencell sky130::$device $name {*}$args
-    select cell $name
-    if {$turn eq "flip"} { sideways } elseif {$turn} { clockwise $turn }
-    lassign [box values] x1 y1 x2 y2
-    if {!$corner} {
-        set x [expr {$x - ($x2 - $x1) / 400.0}]
-        set y [expr {$y - ($y2 - $y1) / 400.0}]
-    }
-    move to ${x}um ${y}um
-    select clear
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    port make
-}
-
-# Stripe i of a device centred at cx, fingers of pitch p
-proc stripe {cx nf p i} { expr {$cx + ($i - $nf / 2.0) * $p} }
+source layout/procs.tcl
 
 # Routing grid: metal2 runs up and down, metal3 runs across on tracks 0.34 um high.
 proc column {x y1 y2} { rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2 }

@@ -4,49 +4,72 @@ Sielo is a 3.2 to 4.7 GHz low-noise amplifier hard macro on SKY130 for the recei
 duty-cycled impulse-radio UWB ranging chip. The chip powers it down between pulse windows, so Sielo
 also has to wake to a settled gain within 250 ns of PD release.
 
-The input stage is a common-gate nfet_01v8 in its own p-well inside a deep n-well. A res_high_po
-divider from its cascode drain holds the body 0.22 to 0.27 V above the source, which lowers the
-threshold and adds gmb to the input conductance at 1.2 V. A cascoded common-source stage with
-staggered drain tanks gives the gain, and a source follower drives 50 ohm. A bias bank fed from a
-100 uA bench reference, a body network and a fast-charge network bring the core up from power-down
-under a small SystemVerilog sequencer.
+The input stage is a common-gate nfet_01v8 in its own p-well inside a deep n-well, with its cascode
+and its replica in the same well. A res_high_po divider from the cascode drain holds the body 0.22 to
+0.28 V above the source, which lowers the threshold and adds gmb to the input conductance at 1.2 V. A
+cascoded common-source stage with staggered drain tanks gives the gain, and a source follower drives
+50 ohm. A bias bank fed from a 100 uA bench reference, a body network and a fast-charge network bring
+the core up from power-down under a small SystemVerilog sequencer.
 
 ```
-          Cin           M2 (cascode)                  C1         M4 (cascode)
- RFIN ----||--+-- M1 (CG) --+-- XD1 --+-- Ld1, Rd1    --||-- M3 --+-- XD2 --+-- Ld2, Rd2
-              |     ^ body  |         |                           |         |
-             Ls1    |      body_net --+                           |        Lp
-              |     +-------- VB                                  |         |
-             VSS                                           XG5 -- Rg5 -- M5 (follower) --+-- Cout -- OUT
-                                                                                          |
- IBIAS -- bias_bank -- VG1, VG2, VG3, VG4, VG6                                           M6
- PD ----- ctrl_buf --- PDS, PDS_B, FAST, FAST_B --- sielo_seq (CLK, RST_N) --- FC, READY
++------------------------------ sielo_core, drawn (253 x 134 um) ------------------------------+
+|       Cin          M2                       C1          M4                  Rg5               |
+| RFIN --||--+-- M1 --+-- XD1 --+-- Rd1  ---||-- M3 --+-- XD2 --+-- Rd2  XG5 --/\/-- M5 --+-- Cout --- OUT
+|            |   ^ body         |                              |                         |      |
+|            |   +- VB - body_net                              |                        M6      |
+| IBIAS -- bias_bank -- VG1, VG1R, VG2, VG3, VG4, VG6          |                                |
+| PD ----- ctrl_buf --- PDS, PDS_B, FAST, FAST_B               |                                |
++------------|-------------------|-----------------------------|-------------------|------------+
+             XS                  XD1                           XD2                 XG5
+          Ls1 to VSS          Ld1 to VDD                    Ld2 to VDD        Lp from XD2
 ```
+
+The four coils sit outside the drawn core, as lumped L with the series R of a Q of 8 at 4 GHz in
+`spice/sielo_top.spice`, and so do the well-junction stand-ins. The sequencer (`rtl/sielo_seq.sv`)
+takes PDS, a 32 MHz clock and reset, and gives FC and READY.
+
+No start-up circuit is needed. The mirrors take their current from the bench reference, and the
+cascode line and the body come from resistive dividers. Each of these has one operating point, and
+none of them is a self-biased loop that could rest at zero current.
 
 ## Results
 
-All figures come from `signoff run signoff/sielo.toml`, run by `.ci/run`, on the schematic
-(xschem netlists with junction areas and estimated wire loads). No layout is drawn yet, so no figure
-is extracted, and the model is not built yet.
+The extracted figures come from `signoff run signoff/sielo.toml` in `.ci/run`, which simulates every
+leaf from its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from
+the assembled core's extraction. The schematic figures come from `make schematic`, the same benches
+on the leaf schematics with no wiring at all. The tanks are tuned for the extracted capacitance, so
+the bare schematic is not always the better of the two. The model is not built yet.
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| S21, 3.2 to 4.7 GHz | 9 dB or more | 15.2 dB | ss_hot | schematic |
-| S11, 3.2 to 4.7 GHz | -7 dB or less | -10.2 dB | ff_cold | schematic |
-| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.85 dB | ss_hot | schematic |
-| Active power | 16 mW or less, tt | 14.3 mW | tt | schematic |
-| Powered-down current | 2 uA or less, ff_hot | 0.56 uA | ff_hot | schematic, sequencer as RTL |
-| PD release to READY | 250 ns or less | 233.1 ns | ss_cold | schematic |
-| Level at READY against final | 1 dB or less | 0.05 dB | ss_hot | schematic |
-| Body above source | 0.2 to 0.35 V | 0.219 to 0.274 V | ss_cold, ff | schematic |
-| Rollett K, 0.1 to 20 GHz | above 1 | 798 | ff_cold | schematic |
-| Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ff_cold | schematic |
-| 4 GHz tone gain after READY | 9 dB or more | 21.1 dB | ss_hot | schematic |
-| Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | schematic |
+| Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
+|---|---|---|---|---|---|
+| S21, 3.2 to 4.7 GHz | 9 dB or more | 14.5 dB | ss_hot | 12.5 dB | ss_hot |
+| S11, 3.2 to 4.7 GHz | -7 dB or less | -8.55 dB | ff_cold | -8.69 dB | ff_cold |
+| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.85 dB | ss_hot | 5.88 dB | ss_hot |
+| Active power | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
+| Powered-down current | 2 uA or less, ff_hot | 0.57 uA | ff_hot | 0.56 uA | ff_hot |
+| PD release to READY | 250 ns or less | 237.6 ns | ss_cold | 233.7 ns | ss_cold |
+| Level at READY against final | 1 dB or less | 0.09 dB | ss_cold | 0.03 dB | ff_cold |
+| Body above source | 0.2 to 0.35 V | 0.222 to 0.278 V | ss_cold, ff_cold | 0.221 to 0.278 V | ss_cold, ff_cold |
+| Rollett K, 0.1 to 20 GHz | above 1 | 349 | ff_cold | 149 | ff_cold |
+| Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ss_hot | 0.990 | ss_hot |
+| 4 GHz tone gain after READY | 9 dB or more | 20.8 dB | ss_hot | 21.6 dB | ss_hot |
+| Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | 30 of 30 | ss_cold |
+| S11 stretch row | -10 dB or less | -8.55 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
 
-The model rows, the sequencer's bench and flow rows, the layout and the planted faults are not built
-yet and stand on `signoff/pending`, which `make check` prints. Design failures met on the way are in
-`doc/failures.rst`, and the review of the plan in `doc/design_review.rst`.
+The project's own rows hold as well: the body loop's gain margin is 36.7 dB or more, a PD pulse
+either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more, and a 1 ns PD pulse
+while READY is high reruns the sequence to a new READY 232.2 ns later, all on the extraction. The
+assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a band-worst S21 of
+19.96, 14.41 and 22.96 dB at tt, ss_hot and ff_cold.
+
+![Layout of sielo_core](doc/sielo_core_layout.png)
+
+The picture is written by `layout/plot_core.py` (`make layout-plot`) from the core's GDS.
+
+The model rows, the sequencer's bench and flow rows and two of the planted faults are not built yet
+and stand on `signoff/pending`, which `make check` prints. Design failures met on the way are in
+`doc/failures.rst`, the review of the plan in `doc/design_review.rst`, and the noise contributions at
+the worst corner in `doc/noise.rst`.
 
 ## Sign-off
 
@@ -56,8 +79,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 ## Set-up and use
 
-The machine provides ngspice, xschem, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT` and
-`signoff`. Two commands set up a checkout:
+The machine provides ngspice, xschem, Magic, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`
+and `signoff`. Two commands set up a checkout:
 
 ```
 python3 -m pip install scikit-rf numpy matplotlib pytest
@@ -66,25 +89,31 @@ make all
 
 | Command | What it does |
 |---|---|
-| `make all` | schematics and netlists of the leaf cells, the Icarus image of the sequencer and its Yosys check |
+| `make all` | netlists of the leaf schematics, the GDS of each leaf and of the core, the core's LVS netlist, the Icarus image of the sequencer and its Yosys check |
 | `make sim` | S-parameters and noise at tt through `signoff sim` |
 | `make wake` | the wake-up transient at tt with the sequencer in the loop |
 | `make mc` | 30 fixed-seed mismatch samples at ss_cold |
+| `make core` | the leaves and the assembled core through DRC, LVS and their rows on the extraction |
+| `make noise-share` | each device's share of the noise at ss_hot |
+| `make loop` | the body-bias loop's gain at tt, ss_hot and ff_cold |
+| `make crossings` | each leaf's bench and the whole circuit at the two supply crossings |
+| `make schematic` | every bench on the bare schematics |
+| `make layout-plot` | the picture of the core in `doc/` |
 | `make check` | the test command: pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
-| `make core`, `make model`, `make seq` | not built yet, and they say so |
+| `make model`, `make seq` | not built yet, and they say so |
 
-`.ci/run` installs the Python packages, builds everything from source, checks that the committed
-schematics match their generator, runs `make check` and prints the CI time.
+`.ci/run` installs the Python packages, builds everything from source, runs `make check` and prints
+the CI time.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `xschem/src/` | leaf cells as SPICE subcircuits, one device a line with the reason for its size |
-| `xschem/*.sch` | the leaf schematics, written from `xschem/src` by `xschem/draw.py` |
-| `spice/` | `sielo_core.spice` joins the leaves, `sielo_top.spice` adds the coils |
+| `xschem/` | the six leaf schematics, with the reason for each size beside its device |
+| `layout/` | one Magic script for each leaf, `sielo_core.tcl` for the assembled core, and the picture's script |
+| `spice/` | `sielo_core.spice` joins the leaves, `sielo_top.spice` adds the coils and the well stand-ins |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks of the benches, and the ctrl_buf block bench |
-| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure, tone fits and wake figures |
-| `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `benches/` | ngspice decks of the benches, with the leaf benches and the ctrl_buf width sweep |
+| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits and wake figures |
+| `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations (whole circuit, leaves, core), the locked limits and the pending list |
