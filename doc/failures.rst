@@ -236,3 +236,15 @@ as ``.spiceinit`` first.
 **Shared bias node in a leaf bench.** Two followers that shared one VG6 node in the leaf bench
 coupled each other's signal through the gate bypass, so the buffer read -4.77 dB instead of -5.28 dB.
 Each device under test in a leaf bench now has its own mirror.
+
+**Divider legs of unrelated lengths.** The first body_net drew the body divider as two bars of 83.76
+and 24.14 um, whose ratio is no whole number, so the legs shared no unit and their heads and any
+gradient moved the ratio. Both dividers are now arrays of one unit each, 10 units over 3 for
+k = 3/13, with a dummy at each end of the array (0.35 by 6.4 um units for the body divider, 1 by
+1.24 um for the fast one). The schematic keeps each leg as one resistor of the summed length, which
+LVS matches after it merges the series units.
+
+**Via on a resistor array's link.** The VB via1 on the metal1 link between two heads of the array
+left 0.04 um slots beside the heads, and a link end taken from an earlier unit length sat 5 nm
+under the heads (m1.2). The link under a via now covers the via's whole pad, and the link ends come
+from the generated heads at the final length.

@@ -8,21 +8,21 @@ source layout/input_procs.tcl
 
 # Placement
 
-# The resistors lie along x with their VB ends lined up at the left. XRA and XRB sit in adjacent
-# rows in the same orientation; their lengths are not in a whole ratio, so they share no unit.
-# The fast divider's 1 um wide legs come from the 0.35 um generator with wmax raised.
-set left 2.0
+# Each divider is one array of fifteen equal bars standing along y: a dummy, the three units of the
+# lower leg, the ten of the upper leg and a dummy, left to right. With one unit in both legs the
+# 10 : 3 ratio holds whatever the sheet and head resistance. Bar 0 sits at x0 and bar i at x0 + i
+# pitch. The fast divider's 1 um wide bars come from the 0.35 um generator with wmax raised.
 set poly_res {guard 0}
-device rfb sky130_fd_pr__res_high_po_0p35 [expr {$left + 5.05}] 36.0 w 1 l 6 wmax 1 {*}$poly_res
-device rfa sky130_fd_pr__res_high_po_0p35 [expr {$left + 13.565}] 39.0 w 1 l 23.03 wmax 1 {*}$poly_res
-device rb sky130_fd_pr__res_high_po_0p35 [expr {$left + 14.12}] 42.0 w 0.35 l 24.14 {*}$poly_res
-device ra sky130_fd_pr__res_high_po_0p35 [expr {$left + 43.93}] 45.0 w 0.35 l 83.76 {*}$poly_res
-foreach {name x y} [list rfb [expr {$left + 5.05}] 36.0 rfa [expr {$left + 13.565}] 39.0 \
-                        rb [expr {$left + 14.12}] 42.0 ra [expr {$left + 43.93}] 45.0] {
-    select cell $name
-    rotate 90
-    place $name $x $y
-}
+set slow_x0 6.0
+set slow_pitch 0.83
+set slow_y 40.75
+set fast_x0 40.72
+set fast_pitch 1.48
+set fast_y 43.325
+device rslow sky130_fd_pr__res_high_po_0p35 [expr {$slow_x0 + 7 * $slow_pitch}] $slow_y \
+    w 0.35 l 6.4 nx 15 {*}$poly_res
+device rfast sky130_fd_pr__res_high_po_0p35 [expr {$fast_x0 + 7 * $fast_pitch}] $fast_y \
+    w 1 l 1.24 nx 15 wmax 1 {*}$poly_res
 
 set mos {guard 0}
 device mclamp sky130_fd_pr__nfet_01v8 38.0 8.0 w 1 l 0.15 nf 1 {*}$mos
@@ -42,11 +42,43 @@ tapring psd psc 35.5 3.5 45.5 12.5
 rect nwell 52.5 11.5 67.5 28.5
 tapring nsd nsc 53.0 12.0 67.0 28.0
 
-# VB: left ends of the four resistors, the bypass's top plate and the clamp's drain
-foreach {y half} {36.0 0.45 39.0 0.45 42.0 0.125 45.0 0.125} {
-    rect m1 [expr {$left + 0.05}] [expr {$y - 0.22}] [expr {$left + 2.05}] [expr {$y + 0.22}]
-    rect via1 [expr {$left + 0.3}] [expr {$y - 0.15}] [expr {$left + 1.8}] [expr {$y + 0.15}]
+# Unit strings
+proc bar_x {x0 pitch index} {
+    return [expr {$x0 + $index * $pitch}]
 }
+
+proc link {x0 pitch half from to y1 y2} {
+    rect m1 [expr {[bar_x $x0 $pitch $from] - $half}] $y1 [expr {[bar_x $x0 $pitch $to] + $half}] $y2
+}
+
+# The links alternate between the ends, so that the string runs from bar 13 (TOP or FTOP) down
+# to bar 1 (XS or FBOT). The top link of bars 3 and 4 is VB.
+foreach {x0 pitch half bottom top} [list $slow_x0 $slow_pitch 0.125 35.5 46.0 \
+                                        $fast_x0 $fast_pitch 0.45 40.655 45.995] {
+    foreach pair {{12 13} {10 11} {8 9} {6 7} {4 5} {2 3}} {
+        link $x0 $pitch $half {*}$pair $bottom [expr {$bottom + 0.5}]
+    }
+    foreach pair {{11 12} {9 10} {7 8} {5 6} {3 4} {1 2}} {
+        link $x0 $pitch $half {*}$pair [expr {$top - 0.5}] $top
+    }
+
+    # Dummies: both heads down and up to the ring
+    foreach index {0 14} {
+        set x [bar_x $x0 $pitch $index]
+        rect m1 [expr {$x - $half}] 34.3 [expr {$x + $half}] [expr {$bottom + 0.1}]
+        rect m1 [expr {$x - $half}] [expr {$top - 0.1}] [expr {$x + $half}] 47.2
+    }
+}
+
+# VB: the bars 3 and 4 links of both arrays, the bypass's top plate and the clamp's drain. The
+# via's metal 1 would leave slots beside the heads, so the whole link is widened under it.
+foreach {x0 pitch half top} [list $slow_x0 $slow_pitch 0.125 46.0 $fast_x0 $fast_pitch 0.45 45.995] {
+    link $x0 $pitch $half 3 4 45.4 $top
+    set x [bar_x $x0 $pitch 3.5]
+    stack 1 2 [expr {$x - 0.15}] 45.5 [expr {$x + 0.15}] 45.9
+    rect m2 [expr {$x - 0.25}] 45.4 [expr {$x + 0.25}] 46.7
+}
+rect m2 2.2 46.2 [expr {[bar_x $fast_x0 $fast_pitch 3.5] + 0.25}] 46.7
 rect m2 2.2 32.5 3.9 48.5
 stack 2 4 2.4 32.6 3.7 33.6
 rect m4 2.2 29.5 3.9 33.7
@@ -84,25 +116,25 @@ rect m1 42.75 4.6 43.25 5.84
 stack 1 2 42.85 4.7 43.15 5.3
 rect m2 42.7 0.0 43.3 5.4
 
-# FBOT: bottom switch's drain to XRFB
+# FBOT: bottom switch's drain to bar 1 of the fast array
 rect m1 42.65 6.1 42.91 7.5
 rect via1 42.65 6.2 42.91 7.4
 rect m2 41.9 6.1 42.95 7.5
-rect m2 41.9 6.1 42.5 36.35
-rect m2 10.2 35.65 42.5 36.35
-rect via1 10.3 35.75 11.8 36.25
+rect m2 41.9 6.1 42.5 41.6
+stack 1 2 42.05 40.8 42.35 41.5
 
-# XS: bottom switch's source and XRB, out to the top edge
+# XS: bottom switch's source and bar 1 of the slow array, out to the top edge
 rect m1 43.09 8.3 43.35 9.9
 rect via1 43.09 8.4 43.35 9.8
 rect m2 43.0 8.3 44.2 9.9
 rect via2 43.6 8.4 44.1 9.8
 rect m3 43.5 8.3 47.3 9.9
-rect m3 46.5 8.3 47.3 42.4
-rect m3 28.3 41.6 47.3 42.4
-stack 1 3 28.4 41.85 30.0 42.15
-stack 3 5 30.6 41.4 32.0 42.8
-rect m5 30.4 41.2 32.2 48.5
+rect m3 46.5 8.3 47.3 37.5
+set x [bar_x $slow_x0 $slow_pitch 1]
+rect m3 [expr {$x - 0.24}] 36.8 47.3 37.5
+stack 1 3 [expr {$x - 0.14}] 36.9 [expr {$x + 0.14}] 37.4
+stack 3 5 30.6 36.45 32.0 37.85
+rect m5 30.4 36.25 32.2 48.5
 
 # XD1: sources of both top switches, out to the right edge on metal 5
 foreach x {57.235 62.52 63.48} {
@@ -113,27 +145,27 @@ rect m2 57.0 16.5 63.7 18.5
 stack 2 5 58.6 16.6 61.0 18.4
 rect m5 58.4 16.0 92.0 19.0
 
-# TOP: top switch's drain to XRA
+# TOP: top switch's drain to bar 13 of the slow array
 rect m1 56.635 21.4 56.895 23.6
 rect via1 56.635 21.5 56.895 23.5
 rect m2 55.5 21.4 56.9 23.6
-rect m2 55.5 21.4 56.1 31.6
-rect m2 55.5 31.0 89.5 31.6
-rect m2 88.9 31.0 89.5 45.25
-rect m1 88.0 44.78 89.7 45.22
-rect via1 88.3 44.85 89.4 45.15
-rect m2 88.2 44.75 89.5 45.25
+rect m2 55.5 21.4 56.1 44.6
+stack 2 3 55.6 44.0 56.0 44.5
+set x [bar_x $slow_x0 $slow_pitch 13]
+rect m3 [expr {$x - 0.24}] 43.9 56.1 44.6
+stack 1 3 [expr {$x - 0.14}] 44.0 [expr {$x + 0.14}] 44.5
 
-# FTOP: fast top switch's drain to XRFA
+# FTOP: fast top switch's drain to bar 13 of the fast array
 rect m1 62.87 21.4 63.13 24.1
 rect via1 62.87 21.5 63.13 24.0
 rect m2 62.8 21.4 63.2 24.1
 rect via2 62.85 21.5 63.15 24.0
 rect m3 62.75 21.4 63.25 24.1
 rect via3 62.8 21.5 63.2 24.0
-rect m4 62.6 21.3 63.4 39.4
-rect m4 28.5 38.6 63.4 39.4
-stack 1 4 27.3 38.65 28.9 39.35
+set x [bar_x $fast_x0 $fast_pitch 13]
+rect m4 62.6 21.3 63.4 45.9
+rect m4 [expr {$x - 0.45}] 45.0 63.4 45.9
+stack 1 4 [expr {$x - 0.35}] 45.1 [expr {$x + 0.35}] 45.8
 
 # FAST_B: both gates of the fast top switch
 rect m1 63.095 25.205 64.4 25.5

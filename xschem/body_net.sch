@@ -44,25 +44,29 @@ C {devices/lab_pin.sym} -20 -240 0 0 {name=l1 lab=PDS}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l2 lab=VDD}
 T {top switch, well under 1 % of the divider at ss 1.08 V,
 0.18 um for low leakage at PD} -260 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 -120 0 0 {name=RA W=0.35 L=83.76 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 20 -120 0 0 {name=RA W=0.35 L=64 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l3 lab=VSS}
 C {devices/lab_pin.sym} 20 -180 0 1 {name=l4 lab=TOP}
-T {77 kohm upper leg} -160 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 20 0 0 0 {name=RB W=0.35 L=24.14 mult=1 model=res_high_po spiceprefix=X}
+T {upper leg, 10 units of 6.4 um in series, L is
+their sum, 77 kohm in the extraction} -300 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 20 0 0 0 {name=RB W=0.35 L=19.2 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 0 0 0 0 {name=l5 lab=VSS}
-T {23 kohm lower leg to XS, k = 0.23} -260 10 0 0 0.2 0.2 {}
+T {lower leg to XS, 3 units of the same array,
+23 kohm, k = 3/13 whatever the sheet and heads} -300 10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -240 0 0 {name=MFTOP L=0.18 W=20 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 -240 0 0 {name=l6 lab=FAST_B}
 C {devices/lab_pin.sym} 220 -240 0 1 {name=l7 lab=VDD}
 T {fast divider top switch, small beside
 7.7 kohm so the ratio holds at ss} 260 -290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 -120 0 0 {name=RFA W=1 L=23.03 mult=1 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 220 -120 0 0 {name=RFA W=1 L=12.4 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 200 -120 0 0 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 220 -180 0 1 {name=l9 lab=FTOP}
-T {7.7 kohm, ten times below the upper leg} 260 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=RFB W=1 L=6 mult=1 model=res_high_po spiceprefix=X}
+T {10 units of 1.24 um, 7.7 kohm in the extraction,
+ten times below the upper leg} 260 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 0 0 0 {name=RFB W=1 L=3.72 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 200 0 0 0 {name=l10 lab=VSS}
-T {2.3 kohm, same ratio as the slow divider} 260 -10 0 0 0.2 0.2 {}
+T {3 units of the fast array, 2.3 kohm,
+the same 3/13 as the slow divider} 260 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 80 0 0 {name=MFBOT L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 180 80 0 0 {name=l11 lab=FAST}
 C {devices/lab_pin.sym} 220 80 0 1 {name=l12 lab=VSS}
