@@ -69,7 +69,7 @@ a second reading of the plan and are kept here in our own words.
        model is meant.
      - moderate
      - k = 0.23 in both dividers.
-     - body_bias at all five corners, highest 0.278 V at ff_cold
+     - body_bias at all five corners, highest 0.280 V at ff_cold
    * - 4.1
      - Nothing shows the sequencer's gates working at ss, 1.08 V, 0 C, where the high-threshold PMOS
        of the hd cells run near threshold and a 5 ns PDS pulse may be too short to clear READY.
@@ -119,8 +119,8 @@ unless the row says otherwise.
      - The replica sits in cg_stage with its source on XS. M1 is 180 um at about 3 mA, M2 80 um in
        M1's p-well, Rd1 4 kohm and MP1 48 um, and the coils were retuned on the extraction. The steps
        and the two changes that were dropped are in the failure notes.
-     - nf, s21 and s11 at all five corners: NF 5.85 dB at ss_hot, S21 14.5 dB at ss_hot, S11
-       -8.55 dB at ff_cold. Before drawing, the schematic with its wire estimates read 5.57 dB,
+     - nf, s21 and s11 at all five corners: NF 5.86 dB at ss_hot, S21 14.4 dB at ss_hot, S11
+       -8.54 dB at ff_cold. Before drawing, the schematic with its wire estimates read 5.57 dB,
        11 dB or more and -8.27 dB.
    * - C2
      - Noise at ss_hot and 4 GHz: M1 56 %, M2 19 %, Ld1 with Rd1 15 %, M3 4 %. The cascode node's
@@ -156,7 +156,7 @@ unless the row says otherwise.
      - note
      - The well stand-ins sit in ``spice/sielo_top.spice`` at the drawn well areas, with VB a port of
        the core.
-     - vbs_v at all five corners on the extraction (0.222 to 0.278 V); the well_diodes row on the
+     - vbs_v at all five corners on the extraction (0.223 to 0.280 V); the well_diodes row on the
        pending list
    * - C7
      - READY comes one cycle after FC falls, while the output settles about 3 ns after it.
@@ -185,17 +185,17 @@ leave out were run once with ``make crossings``, on the extracted leaves: each l
      - -11.5 dB
      - -8.6 dB
    * - Band-worst NF
-     - 5.59 dB
-     - 4.08 dB
+     - 5.61 dB
+     - 4.09 dB
    * - Body above source
-     - 0.224 V
-     - 0.278 V
+     - 0.226 V
+     - 0.280 V
    * - Active power
      - 12.7 mW
      - 16.4 mW
    * - Input stage gain to XD1 at 4 GHz
      - 12.3 dB
-     - 13.9 dB
+     - 13.8 dB
    * - Follower and gain stage at 4 GHz
      - -5.8 dB and 6.8 dB
      - -5.3 dB and 11.2 dB

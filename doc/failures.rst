@@ -69,7 +69,7 @@ include both edges, S21 at ss_hot read 15.1 dB instead of 16.9 dB and NF 6.02 dB
 The sweeps now run on a 50 MHz (S-parameters) and 100 MHz (noise) grid from edge to edge, and the
 band-worst pick interpolates a band edge that falls between points. Ls1 came down from 11 nH to 8 nH,
 which lowers its series resistance and moves the input resonance up, and the VG1 replica's source
-resistor followed it to 600 ohm. NF at ss_hot is now 5.85 dB.
+resistor followed it to 600 ohm. NF at ss_hot was then 5.85 dB.
 
 **Tone gain window over a power-down.** The first wake bench read its gain 40 ns after READY, which at
 one clock phase ran past the next PD rise and read 16.2 dB instead of 22.5 dB at tt. The gain is now
@@ -100,7 +100,7 @@ band-worst NF at ss_hot after it.
 Once the leaves were drawn, the extraction added capacitance on XD1 and the cascode node, and NF at
 ss_hot read 5.96 dB with the strap estimates in place. The coils, which sit outside the core, were
 swept on the extraction (Ls1 4 to 5 nH, Ld1 4.4 to 4.8 nH, Ld2 3.6 to 4.4 nH) and settled at 4, 4.8
-and 4.4 nH, which gives 5.85 dB at ss_hot on the extracted leaves. The bare schematic, with no
+and 4.4 nH, which gives 5.86 dB at ss_hot on the extracted leaves in the final CI run. The bare schematic, with no
 wiring at all, reads 5.88 dB there (make schematic), with its tanks tuned for the extracted capacitance.
 
 Two more changes were tried and dropped. A body ratio of 0.25 gained nothing and lifted the body to

@@ -19,25 +19,25 @@ instance number, and the table names it from the leaf's extracted netlist.
      - 3.95 GHz
      - 4.7 GHz
    * - M1 and its replica (cg_stage nfet_01v8)
-     - 50.8 %
-     - 58.1 %
-     - 51.9 %
+     - 50.9 %
+     - 58.2 %
+     - 52.0 %
    * - M2 and its replica (cg_stage nfet_01v8_lvt)
      - 11.3 %
-     - 19.1 %
+     - 19.0 %
      - 23.0 %
    * - M3 and its replica (cs_stage nfet_01v8)
-     - 10.5 %
+     - 10.6 %
      - 2.5 %
      - 6.3 %
    * - Loss of the Ld1 coil
-     - 11.5 %
+     - 11.4 %
      - 8.5 %
-     - 5.3 %
+     - 5.2 %
    * - Body divider switches (body_net pfet_01v8)
      - 1.6 %
      - 2.2 %
-     - 2.2 %
+     - 2.1 %
    * - RD1 (cg_stage x4)
      - 2.2 %
      - 2.5 %
@@ -62,4 +62,4 @@ instance number, and the table names it from the leaf's extracted netlist.
 M1 sets the floor, as it must in a common-gate stage. M2 grows with frequency because the cascode
 node's capacitance lets its channel noise through, which is why M2 sits in M1's p-well at 80 um and
 why cg_stage trims the metal on its drain strips. The band-worst noise figure in the same state of
-the design is 5.85 dB at 4.7 GHz (``signoff sim signoff/sielo.toml noise --corner ss_hot``).
+the design is 5.86 dB at 4.7 GHz (``signoff sim signoff/sielo.toml noise --corner ss_hot``).

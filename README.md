@@ -42,25 +42,26 @@ the bare schematic is not always the better of the two. The model is not built y
 
 | Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
 |---|---|---|---|---|---|
-| S21, 3.2 to 4.7 GHz | 9 dB or more | 14.5 dB | ss_hot | 12.5 dB | ss_hot |
-| S11, 3.2 to 4.7 GHz | -7 dB or less | -8.55 dB | ff_cold | -8.69 dB | ff_cold |
-| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.85 dB | ss_hot | 5.88 dB | ss_hot |
+| S21, 3.2 to 4.7 GHz | 9 dB or more | 14.4 dB | ss_hot | 12.5 dB | ss_hot |
+| S11, 3.2 to 4.7 GHz | -7 dB or less | -8.54 dB | ff_cold | -8.69 dB | ff_cold |
+| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot | 5.88 dB | ss_hot |
 | Active power | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
 | Powered-down current | 2 uA or less, ff_hot | 0.57 uA | ff_hot | 0.56 uA | ff_hot |
 | PD release to READY | 250 ns or less | 237.6 ns | ss_cold | 233.7 ns | ss_cold |
-| Level at READY against final | 1 dB or less | 0.09 dB | ss_cold | 0.03 dB | ff_cold |
-| Body above source | 0.2 to 0.35 V | 0.222 to 0.278 V | ss_cold, ff_cold | 0.221 to 0.278 V | ss_cold, ff_cold |
-| Rollett K, 0.1 to 20 GHz | above 1 | 349 | ff_cold | 149 | ff_cold |
+| Level at READY against final | 1 dB or less | 0.09 dB | ss_cold | 0.04 dB | ff_cold |
+| Body above source | 0.2 to 0.35 V | 0.223 to 0.280 V | ss_cold, ff_cold | 0.226 to 0.288 V | ss_cold, ff_cold |
+| Rollett K, 0.1 to 20 GHz | above 1 | 360 | ff_cold | 148 | ff_cold |
 | Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ss_hot | 0.990 | ss_hot |
-| 4 GHz tone gain after READY | 9 dB or more | 20.8 dB | ss_hot | 21.6 dB | ss_hot |
+| 4 GHz tone gain after READY | 9 dB or more | 20.7 dB | ss_hot | 21.6 dB | ss_hot |
 | Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | 30 of 30 | ss_cold |
-| S11 stretch row | -10 dB or less | -8.55 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
+| S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
 
-The project's own rows hold as well: the body loop's gain margin is 36.7 dB or more, a PD pulse
+The project's own rows hold as well: the body loop's gain margin is 36.2 dB or more, a PD pulse
 either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more, and a 1 ns PD pulse
 while READY is high reruns the sequence to a new READY 232.2 ns later, all on the extraction. The
 assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a band-worst S21 of
-19.96, 14.41 and 22.96 dB at tt, ss_hot and ff_cold.
+19.90, 14.36 and 22.91 dB at tt, ss_hot and ff_cold. The CI run took 863 s on eight cores, 793 s of
+it in the benches of `signoff/sielo.toml`.
 
 ![Layout of sielo_core](doc/sielo_core_layout.png)
 
