@@ -136,7 +136,8 @@ unless the row says otherwise.
      - A latch decides behind an input filter and only its full-swing output empties the timing
        capacitor, so a pulse either does nothing or gives a full stretch.
      - ctrl_runt and ctrl_stretch at all five corners from the ctrl_buf width sweep: the largest runt
-       is 33 uV (ff_hot), the shortest stretch 7.3 ns (ff_hot); glitch rerun at tt 232.2 ns
+       is 33 uV (ff_hot), the shortest stretch 7.3 ns (ff_hot); glitch rerun at tt 232.2 ns. Open:
+       a runt case in the whole-circuit glitch bench (pending item glitch_runt)
    * - C4
      - The Touchstone reader refuses valid two-port files in other units, formats and reference
        resistances, and with a noise block.
