@@ -32,8 +32,8 @@ Ld2 VDD LD2_R {l_d2}
 Rd2 LD2_R XD2 {2*3.14159265*f_coil*l_d2/q_coil}
 Lp XD2 LP_R {l_p}
 Rp LP_R XG5 {2*3.14159265*f_coil*l_p/q_coil}
-Cwell_pw VB_LOAD VDD 300f
-Cwell_dnw VDD 0 200f
+Cwell_pw VB_LOAD VDD 200f
+Cwell_dnw VDD 0 110f
 
 * 50 ohm source and load
 Rsource RFIN 0 50

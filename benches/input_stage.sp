@@ -31,8 +31,8 @@ Ld1 VDD LD1_R {l_d1}
 Rd1 LD1_R XD1 {2*3.14159265*f_coil*l_d1/q_coil}
 
 * well junctions, as spice/sielo_top.spice stands them in
-Cwell_pw VB VDD 300f
-Cwell_dnw VDD 0 200f
+Cwell_pw VB VDD 200f
+Cwell_dnw VDD 0 110f
 
 * 50 ohm source, 1 V open circuit
 Vsource SOURCE 0 dc 0 ac 1

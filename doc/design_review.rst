@@ -166,6 +166,42 @@ unless the row says otherwise.
      - ready_time at all five corners (237.6 ns at ss_cold); seq_gates_low_supply stays on the
        pending list
 
+Review of the changed plan
+--------------------------
+
+The plan was read once more after its first changes, by reading alone, before the core was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - ID
+     - Failing case
+     - Fix, and the test or run that covers it
+   * - D1
+     - A fault patched only in a schematic never reaches a bench once the leaf is drawn, and a deep
+       n-well fault can only fail LVS.
+     - Both circuit faults build with ``make netlists gds`` only. body_divider_to_vss patches
+       schematic and layout and fails body_bias at ss; deep_nwell_missing sits in
+       ``signoff/sielo_leaves.toml`` and fails LVS of cg_stage. The faults check of each run.
+   * - D2
+     - With the core as one drawn cell, a bench cannot name its leaves.
+     - Each leaf is drawn and listed on its own in ``signoff/sielo.toml``, and the assembled core is
+       judged in ``signoff/sielo_core.toml``, whose S21 row agrees with the leaf level within
+       0.06 dB.
+   * - D3
+     - The well stand-ins are ideal capacitors, which LVS refuses inside a leaf.
+     - VB is a core port and the stand-ins sit in ``spice/sielo_top.spice``. LVS of every leaf and
+       of the core.
+   * - D4
+     - M1 in the isolated p-well and M2 on the substrate cannot share diffusion.
+     - M2 moved into M1's p-well with its body on VB at 80 um. nf at all five corners and the noise
+       shares.
+   * - D5
+     - A uniform rise in M1's current would pull S11 at ff_cold towards its limit.
+     - The noise came mostly from M2, Rd1 and the replica's tracking, with a 15 % rise in M1's
+       current on top. s11 at ff_cold reads -8.54 dB on the extraction.
+
 Crossings
 ---------
 

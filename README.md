@@ -56,7 +56,7 @@ the bare schematic is not always the better of the two. The model is not built y
 | Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | 30 of 30 | ss_cold |
 | S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
 
-The project's own rows hold as well: the body loop's gain margin is 36.2 dB or more, a PD pulse
+The project's own rows hold as well: the body loop's gain margin is 36.0 dB or more, a PD pulse
 either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more, and a 1 ns PD pulse
 while READY is high reruns the sequence to a new READY 232.2 ns later, all on the extraction. The
 assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a band-worst S21 of
