@@ -60,7 +60,7 @@ The project's own rows hold as well: the body loop's gain margin is 36.0 dB or m
 either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more, and a 1 ns PD pulse
 while READY is high reruns the sequence to a new READY 232.2 ns later, all on the extraction. The
 assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a band-worst S21 of
-19.90, 14.36 and 22.91 dB at tt, ss_hot and ff_cold. The CI run took 863 s on eight cores, 793 s of
+19.90, 14.36 and 22.91 dB at tt, ss_hot and ff_cold. The CI run took 902 s on eight cores, 833 s of
 it in the benches of `signoff/sielo.toml`.
 
 ![Layout of sielo_core](doc/sielo_core_layout.png)
