@@ -120,8 +120,10 @@ unless the row says otherwise.
        M1's p-well, Rd1 4 kohm and MP1 48 um, and the coils were retuned on the extraction. The steps
        and the two changes that were dropped are in the failure notes.
      - nf, s21 and s11 at all five corners: NF 5.86 dB at ss_hot, S21 14.4 dB at ss_hot, S11
-       -8.54 dB at ff_cold. Before drawing, the schematic with its wire estimates read 5.57 dB,
-       11 dB or more and -8.27 dB.
+       -8.54 dB at ff_cold. Before drawing, ``signoff run`` on the schematic with its wire
+       estimates read 5.57 dB, 11 dB or more and -8.27 dB. With the tanks retuned for the
+       extraction, the bare schematic reads NF 5.88 dB at ss_hot (``make schematic``), so the
+       5.6 dB target for the schematic no longer holds there.
    * - C2
      - Noise at ss_hot and 4 GHz: M1 56 %, M2 19 %, Ld1 with Rd1 15 %, M3 4 %. The cascode node's
        capacitance lets M2's noise through.

@@ -94,14 +94,15 @@ band-worst NF at ss_hot after it.
 4. Rd1 went from 1 kohm to 4 kohm, which raises the first stage's gain and cuts its own noise
    (6.00 dB). Ls1 came down from 8 nH to 5 nH, which lowers its series resistance and so VS (5.77 dB).
 5. MP1 grew from 40 to 48 um, so M1 runs at 2.85 mA at ss_hot and 3.24 mA at tt, and Ls1 settled at
-   4.5 nH to hold S11 at ff_cold. NF at ss_hot is 5.57 dB and S11 at ff_cold -8.27 dB, with 14.8 mW
-   at tt.
+   4.5 nH to hold S11 at ff_cold. NF at ss_hot was then 5.57 dB and S11 at ff_cold -8.27 dB,
+   with 14.8 mW at tt.
 
 Once the leaves were drawn, the extraction added capacitance on XD1 and the cascode node, and NF at
 ss_hot read 5.96 dB with the strap estimates in place. The coils, which sit outside the core, were
 swept on the extraction (Ls1 4 to 5 nH, Ld1 4.4 to 4.8 nH, Ld2 3.6 to 4.4 nH) and settled at 4, 4.8
-and 4.4 nH, which gives 5.86 dB at ss_hot on the extracted leaves in the final CI run. The bare schematic, with no
-wiring at all, reads 5.88 dB there (make schematic), with its tanks tuned for the extracted capacitance.
+and 4.4 nH, which gives 5.86 dB at ss_hot on the extracted leaves in the final CI run. The bare
+schematic, with no wiring at all, reads 5.88 dB there (make schematic), with its tanks tuned for the
+extracted capacitance.
 
 Two more changes were tried and dropped. A body ratio of 0.25 gained nothing and lifted the body to
 0.30 V at ff, and a 3 kohm resistor that lowered MP0's drain voltage to MP1's drove M1 to 4 mA at

@@ -26,7 +26,7 @@ instance number, and the table names it from the leaf's extracted netlist.
      - 11.3 %
      - 19.0 %
      - 23.0 %
-   * - M3 and its replica (cs_stage nfet_01v8)
+   * - M3, its replica and the Rg3 switch (cs_stage nfet_01v8)
      - 10.6 %
      - 2.5 %
      - 6.3 %

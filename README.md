@@ -46,7 +46,7 @@ the bare schematic is not always the better of the two. The model is not built y
 | S11, 3.2 to 4.7 GHz | -7 dB or less | -8.54 dB | ff_cold | -8.69 dB | ff_cold |
 | NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot | 5.88 dB | ss_hot |
 | Active power | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
-| Powered-down current | 2 uA or less, ff_hot | 0.57 uA | ff_hot | 0.56 uA | ff_hot |
+| Powered-down current, sequencer as RTL | 2 uA or less, ff_hot | 0.57 uA | ff_hot | 0.56 uA | ff_hot |
 | PD release to READY | 250 ns or less | 237.6 ns | ss_cold | 233.7 ns | ss_cold |
 | Level at READY against final | 1 dB or less | 0.09 dB | ss_cold | 0.04 dB | ff_cold |
 | Body above source | 0.2 to 0.35 V | 0.223 to 0.280 V | ss_cold, ff_cold | 0.226 to 0.288 V | ss_cold, ff_cold |
@@ -67,8 +67,9 @@ it in the benches of `signoff/sielo.toml`.
 
 The picture is written by `layout/plot_core.py` (`make layout-plot`) from the core's GDS.
 
-The model rows, the sequencer's bench and flow rows and two of the planted faults are not built yet
-and stand on `signoff/pending`, which `make check` prints. Design failures met on the way are in
+The model rows, the sequencer's bench, flow and gate-level runs, two of the planted faults, the
+datasheet and a runt case in the glitch bench are not built yet and stand on `signoff/pending`,
+which `make check` prints. Design failures met on the way are in
 `doc/failures.rst`, the review of the plan in `doc/design_review.rst`, and the noise contributions at
 the worst corner in `doc/noise.rst`.
 
