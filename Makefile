@@ -15,7 +15,7 @@ CORE_LAYOUT := build/gds/sielo_core.gds
 CORE_NETLIST := build/core/sielo_core.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds rtl sim wake mc noise-share loop crossings schematic check core layout-plot model seq clean
+.PHONY: all netlists gds rtl python-packages sim wake mc noise-share loop crossings schematic check core layout-plot model seq clean
 all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST)
 
 include rtl/rtl.mk
@@ -64,8 +64,14 @@ doc/sielo_core_layout.png: $(CORE_LAYOUT) layout/plot_core.py
 
 rtl: build/rtl/sielo_seq_cosim.vvp rtl-check
 
+# Python packages that the product code and the tests import
+PYTHON_PACKAGES := scikit-rf numpy matplotlib pytest
+
+python-packages:
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_PACKAGES)
+
 # Benches while designing
-sim: all
+sim: python-packages all
 	signoff sim $(CONFIG) sparam --corner tt
 	signoff sim $(CONFIG) noise --corner tt
 
@@ -96,12 +102,16 @@ crossings: all
 	  done; \
 	done
 
-# Every bench on the schematics alone, with no wiring, for the schematic column of the results
+# Every bench on the schematics alone, with no wiring, for the schematic column of the results. Each
+# bench's table is kept in build/schematic, because the next run of that bench empties its folder.
 schematic: all
+	@mkdir -p build/schematic
 	for bench in sparam noise power pdown wake glitch ctrl_buf body_loop; do \
 	  signoff sim $(CONFIG) $$bench --schematic || exit 1; \
+	  cp build/signoff/sielo.sim.$$bench/spec/values.csv build/schematic/$$bench.csv || exit 1; \
 	done
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30 --schematic
+	cp build/signoff/sielo.sim.mc/spec/values.csv build/schematic/mc.csv
 
 # The test command
 check: all

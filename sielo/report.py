@@ -65,9 +65,9 @@ def wake_figures_of(folder, final_window):
     return figures + [(f"phase{index}_ns", phase * 1e9) for index, phase in enumerate(phases, 1)]
 
 
-def glitch_figures_of(folder, final_window):
+def glitch_figures_of(folder, final_window, runt=False):
     time, out, ready, pd = read_transient(Path(folder) / "glitch.data", "v(out)", "v(ready)", "v(pd)")
-    return glitch_figures(time, out, ready, pd, final_window)
+    return glitch_figures(time, out, ready, pd, final_window, runt=runt)
 
 
 def _sparam_db(folder):
@@ -100,6 +100,8 @@ def main(argv=None):
                         help="noise: the source resistor was noiseless, add its 4kT0R here")
     parser.add_argument("--final-window", type=float, nargs=2, metavar=("START", "STOP"),
                         help="wake, glitch: where the deck holds its final level, in seconds")
+    parser.add_argument("--runt", action="store_true",
+                        help="glitch: a second PD pulse, at the stretcher's trip width, follows the rerun")
     arguments = parser.parse_args(argv)
 
     if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
@@ -120,7 +122,7 @@ def main(argv=None):
         elif arguments.bench == "wake":
             figures = wake_figures_of(arguments.folder, arguments.final_window)
         else:
-            figures = glitch_figures_of(arguments.folder, arguments.final_window)
+            figures = glitch_figures_of(arguments.folder, arguments.final_window, arguments.runt)
     except Exception as error:
         print(f"sielo.report: error: {error}", file=sys.stderr)
         return 1

@@ -91,13 +91,16 @@ def wake_figures(time, out, emf, ready, pd, final_window, gain_delay=(5e-9, 35e-
     return figures
 
 
-def glitch_figures(time, out, ready, pd, final_window, drop_limit=20e-9):
+def glitch_figures(time, out, ready, pd, final_window, drop_limit=20e-9, runt=False, runt_window=60e-9):
     """Figures of the glitch bench: a short PD pulse while READY is high must clear READY, and the
-    sequence must rerun to a tone within its final level."""
+    sequence must rerun to a tone within its final level. With runt set, a second PD pulse at the
+    stretcher's trip width follows the rerun, and it must either leave READY high with the tone at
+    its final level or clear READY at once and rerun like the first."""
     level = half_supply(pd)
     rises = edges(time, pd, level, rising=True)
-    if len(rises) != 1:
-        raise DataError(f"expected one PD pulse, found {len(rises)}")
+    expected = 2 if runt else 1
+    if len(rises) != expected:
+        raise DataError(f"expected {expected} PD pulses, found {len(rises)}")
     pulse = rises[0]
 
     if np.interp(pulse, time, ready) < level:
@@ -107,5 +110,32 @@ def glitch_figures(time, out, ready, pd, final_window, drop_limit=20e-9):
 
     final = level_db(time, out, *final_window)
     settle = abs(level_db(time, out, rerun, rerun + READY_WINDOW) - final)
-    return [("ready_drop", 1 if drop - pulse <= drop_limit else 0), ("drop_ns", (drop - pulse) * 1e9),
-            ("rerun_ns", (rerun - pulse) * 1e9), ("settle_db", settle)]
+    figures = [("ready_drop", 1 if drop - pulse <= drop_limit else 0), ("drop_ns", (drop - pulse) * 1e9),
+               ("rerun_ns", (rerun - pulse) * 1e9), ("settle_db", settle)]
+    if runt:
+        figures += runt_figures(time, out, ready, rises[1], level, final, drop_limit, runt_window)
+    return figures
+
+
+def runt_figures(time, out, ready, pulse, level, final, drop_limit, window):
+    """A pulse at the trip width either leaves READY high over the window, with every 5 ns of tone
+    within its final level, or drops READY within the drop limit and reruns within 250 ns."""
+    if np.interp(pulse, time, ready) < level:
+        raise DataError("READY was not high when the runt pulse came")
+    if time[-1] < pulse + window:
+        raise DataError("the run ends before the runt window does")
+    try:
+        drop = crossing_time(time, ready, level, after=pulse, rising=False)
+    except DataError:
+        drop = None
+
+    if drop is None or drop > pulse + window:
+        starts = np.arange(pulse, pulse + window - READY_WINDOW + 1e-15, READY_WINDOW)
+        tone = max(abs(level_db(time, out, start, start + READY_WINDOW) - final) for start in starts)
+        return [("runt_tripped", 0), ("runt_ready_ok", 1), ("runt_tone_db", tone)]
+
+    rerun = crossing_time(time, ready, level, after=drop, rising=True)
+    tone = abs(level_db(time, out, rerun, rerun + READY_WINDOW) - final)
+    ready_ok = drop - pulse <= drop_limit and rerun - pulse <= 250e-9
+    return [("runt_tripped", 1), ("runt_ready_ok", 1 if ready_ok else 0), ("runt_tone_db", tone),
+            ("runt_rerun_ns", (rerun - pulse) * 1e9)]

@@ -117,6 +117,43 @@ def test_ready_low_at_the_pulse_fails():
         glitch_figures(*glitch_case(ready_start=150e-9, drop=None), final_window=(60e-9, 95e-9))
 
 
+def runt_case(tripped=False, dip=1.0):
+    """The glitch case with a runt PD pulse at 400 ns, after the rerun at 300 ns."""
+    time = np.arange(0.0, 700e-9, STEP)
+    pd = step_trace(time, [(100e-9, 1), (101e-9, 0), (400e-9, 1), (400.3e-9, 0)])
+    changes = [(50e-9, 1), (102e-9, 0), (300e-9, 1)]
+    if tripped:
+        changes += [(403e-9, 0), (610e-9, 1)]
+    ready = step_trace(time, changes)
+    amplitude = np.full_like(time, 10e-3)
+    amplitude[(time >= 420e-9) & (time < 425e-9)] *= dip
+    return time, tone(time, amplitude), ready, pd
+
+
+def runt_figures_of(case):
+    return dict(glitch_figures(*case, final_window=(60e-9, 95e-9), runt=True))
+
+
+def test_runt_that_leaves_ready_high():
+    result = runt_figures_of(runt_case(dip=10 ** (-2.0 / 20)))
+    assert result["runt_tripped"] == 0
+    assert result["runt_ready_ok"] == 1
+    assert result["runt_tone_db"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_runt_that_trips_reruns():
+    result = runt_figures_of(runt_case(tripped=True))
+    assert result["runt_tripped"] == 1
+    assert result["runt_ready_ok"] == 1
+    assert result["runt_rerun_ns"] == pytest.approx(210.0, abs=0.1)
+    assert result["runt_tone_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_runt_pulse_must_be_there():
+    with pytest.raises(DataError, match="expected 2 PD pulses"):
+        glitch_figures(*glitch_case(), final_window=(60e-9, 95e-9), runt=True)
+
+
 def test_report_needs_its_data(tmp_path):
     import subprocess
     import sys
