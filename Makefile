@@ -120,9 +120,17 @@ check: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-model seq:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
+
+# Sequencer RTL in Icarus: the self-checking bench and the reset test
+seq:
+	@mkdir -p build/seq
+	python3 -m sielo.seq build/seq > build/seq/figures.txt
+	@cat build/seq/figures.txt
+	@grep -qx 'failures = 0' build/seq/figures.txt && grep -qx 'unknown_outputs = 0' build/seq/figures.txt \
+	  || { echo "make seq: the sequencer benches failed, see build/seq" >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -67,7 +67,7 @@ it in the benches of `signoff/sielo.toml`.
 
 The picture is written by `layout/plot_core.py` (`make layout-plot`) from the core's GDS.
 
-The model rows, the sequencer's bench, flow and gate-level runs, two of the planted faults, the
+The model rows, the sequencer's flow and gate-level runs, one of the planted faults, the
 datasheet and a runt case in the glitch bench are not built yet and stand on `signoff/pending`,
 which `make check` prints. Design failures met on the way are in
 `doc/failures.rst`, the review of the plan in `doc/design_review.rst`, and the noise contributions at
@@ -102,7 +102,8 @@ make all
 | `make schematic` | every bench on the bare schematics |
 | `make layout-plot` | the picture of the core in `doc/` |
 | `make check` | the test command: pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
-| `make model`, `make seq` | not built yet, and they say so |
+| `make seq` | the sequencer's self-checking Icarus bench and reset test, failing unless both counts are zero |
+| `make model` | not built yet, and it says so |
 
 `.ci/run` installs the Python packages, builds everything from source, runs `make check` and prints
 the CI time.
@@ -114,8 +115,8 @@ the CI time.
 | `xschem/` | the six leaf schematics, with the reason for each size beside its device |
 | `layout/` | one Magic script for each leaf, `sielo_core.tcl` for the assembled core, and the picture's script |
 | `spice/` | `sielo_core.spice` joins the leaves, `sielo_top.spice` adds the coils and the well stand-ins |
-| `rtl/` | the sequencer and its d_cosim wrapper |
+| `rtl/` | the sequencer, its d_cosim wrapper, its self-checking Icarus bench and its reset test |
 | `benches/` | ngspice decks of the benches, with the leaf benches and the ctrl_buf width sweep |
-| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits and wake figures |
+| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits and wake figures, and the runner of the sequencer's Icarus benches |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (whole circuit, leaves, core), the locked limits and the pending list |
