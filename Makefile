@@ -15,7 +15,7 @@ CORE_LAYOUT := build/gds/sielo_core.gds
 CORE_NETLIST := build/core/sielo_core.spice
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists gds rtl python-packages sim wake mc noise-share loop crossings schematic check core layout-plot model seq clean
+.PHONY: all netlists gds rtl python-packages sim wake mc noise-share loop crossings schematic check core layout-plot model iip3 seq clean
 all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST)
 
 include rtl/rtl.mk
@@ -120,9 +120,14 @@ check: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# Cascaded two-port model against the transistors, at the five corners
+model: all
+	signoff sim $(CONFIG) model
+
+# Two tones through the whole circuit at tt, then the model's intercept at tt beside it
+iip3: all
+	signoff sim $(CONFIG) iip3 --corner tt
+	signoff sim $(CONFIG) model --corner tt
 
 # Sequencer RTL in Icarus: the self-checking bench and the reset test
 seq:

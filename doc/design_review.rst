@@ -42,7 +42,7 @@ a second reading of the plan and are kept here in our own words.
        instead of 5.
      - moderate
      - M6 has its own MIM bypass at the device, after a 20 kohm filter.
-     - s21 at all corners in the sparam bench; the follower's block bench comes with the model
+     - s21 at all corners in the sparam bench, and the follower's block bench of the model
    * - R5
      - The clock-gating cell's clock pin switches at 32 MHz during power-down, and a buffer ahead of
        it would add more. No bench simulated the sequencer's current.

@@ -5,11 +5,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 
+from sielo.model import read_tones, tone_emf
 from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
 from sielo.tone import read_transient
-from sielo.touchstone import read_s2p, write_s2p
+from sielo.touchstone import DataError, read_s2p, write_s2p
 from sielo.wake import check_phases, glitch_figures, half_supply, release_phases, wake_figures
 
 BAND = (3.2e9, 4.7e9)
@@ -70,6 +72,24 @@ def glitch_figures_of(folder, final_window, runt=False):
     return glitch_figures(time, out, ready, pd, final_window, runt=runt)
 
 
+def iip3_figures(folder, tone_dbm):
+    # The deck runs the lower level into iip3_low.data and the higher into iip3_high.data.
+    low_dbm, high_dbm = tone_dbm
+    if high_dbm <= low_dbm:
+        raise DataError(f"--tone-dbm {low_dbm:g} {high_dbm:g}: the second level must be the higher")
+    low = read_tones(Path(folder) / "iip3_low.data", "out", low_dbm)
+    high = read_tones(Path(folder) / "iip3_high.data", "out", high_dbm)
+    step = high_dbm - low_dbm
+    return [
+        ("iip3_dbm", low.intercept_dbm),
+        ("iip3_high_dbm", high.intercept_dbm),
+        ("tone_gain_db", float(np.mean(db20(2 * low.fundamentals / tone_emf(low_dbm))))),
+        ("im3_dbc", low.product_dbc),
+        ("im3_slope", float(np.mean(db20(high.products / low.products))) / step),
+        ("tone_slope", float(np.mean(db20(high.fundamentals / low.fundamentals))) / step),
+    ]
+
+
 def _sparam_db(folder):
     # Read back through the written Touchstone file, so the figures come from what is delivered.
     folder = Path(folder)
@@ -92,7 +112,7 @@ def _format(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch"))
+    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch", "iip3"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
     parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
@@ -102,12 +122,16 @@ def main(argv=None):
                         help="wake, glitch: where the deck holds its final level, in seconds")
     parser.add_argument("--runt", action="store_true",
                         help="glitch: a second PD pulse, at the stretcher's trip width, follows the rerun")
+    parser.add_argument("--tone-dbm", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="iip3: available power of each tone in the deck's two runs, in dBm")
     arguments = parser.parse_args(argv)
 
     if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
         parser.error("mc needs --s21-min and --s11-max")
     if arguments.bench in ("wake", "glitch") and arguments.final_window is None:
         parser.error(f"{arguments.bench} needs --final-window")
+    if arguments.bench == "iip3" and arguments.tone_dbm is None:
+        parser.error("iip3 needs --tone-dbm")
     if not arguments.folder.is_dir():
         print(f"sielo.report: error: {arguments.folder} is not a folder", file=sys.stderr)
         return 1
@@ -119,6 +143,8 @@ def main(argv=None):
             figures = noise_figures(arguments.folder, arguments.noiseless_source)
         elif arguments.bench == "mc":
             figures = mc_figures(arguments.folder, arguments.s21_min, arguments.s11_max)
+        elif arguments.bench == "iip3":
+            figures = iip3_figures(arguments.folder, arguments.tone_dbm)
         elif arguments.bench == "wake":
             figures = wake_figures_of(arguments.folder, arguments.final_window)
         else:

@@ -104,3 +104,43 @@ def transducer_gain_db(v_out_amplitude, v_emf_amplitude):
     if v_out_amplitude <= 0 or v_emf_amplitude <= 0:
         raise DataError(f"amplitudes must be positive, got {v_out_amplitude:.6g} and {v_emf_amplitude:.6g}")
     return 20.0 * math.log10(2.0 * v_out_amplitude / v_emf_amplitude)
+
+
+def tone_amplitudes(time, value, frequencies, t_start, t_stop):
+    """Fit an offset and one cosine at each frequency over [t_start, t_stop] and return the amplitudes.
+
+    The window must hold whole periods of every fitted frequency. Tones that are left out of the fit
+    then fall orthogonal to it as long as they sit on the same grid, as the products of two tones do.
+    """
+    time, value = _checked_trace(time, value)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size == 0 or np.any(frequencies <= 0):
+        raise ValueError(f"frequencies must be positive, not {frequencies}")
+    span = t_stop - t_start
+    if span <= 0:
+        raise ValueError(f"window {t_start:.6g} to {t_stop:.6g} s is empty")
+    periods = frequencies * span
+    if np.any(np.abs(periods - np.round(periods)) > 1e-6 * np.maximum(periods, 1)) or np.any(np.round(periods) < 1):
+        raise DataError(f"{t_start:.6g} to {t_stop:.6g} s holds no whole number of periods of every tone in {frequencies}")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise DataError(f"fit window {t_start:.6g} to {t_stop:.6g} s is outside the trace {time[0]:.6g} to {time[-1]:.6g} s")
+
+    # Same resampling and step limit as tone_fit, on the highest frequency.
+    shortest = 1.0 / np.max(frequencies)
+    inside = (time > t_start) & (time < t_stop)
+    edges = np.concatenate(([t_start], time[inside], [t_stop]))
+    largest_step = np.max(np.diff(edges))
+    if largest_step > shortest / MIN_POINTS_PER_PERIOD * (1 + 1e-6):
+        raise DataError(
+            f"largest time step {largest_step:.4g} s in the fit window exceeds period/{MIN_POINTS_PER_PERIOD} "
+            f"({shortest / MIN_POINTS_PER_PERIOD:.4g} s) of the highest tone; lower the transient's maximum step"
+        )
+    points = max(int(math.ceil(span / shortest)) * MIN_POINTS_PER_PERIOD * 4, 2 * np.count_nonzero(inside))
+    grid = t_start + (np.arange(points) + 0.5) * (span / points)
+    samples = np.interp(grid, time, value)
+
+    phases = 2 * np.pi * np.outer(grid, frequencies)
+    basis = np.column_stack([np.ones_like(grid), np.cos(phases), np.sin(phases)])
+    solution, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    count = frequencies.size
+    return np.hypot(solution[1:1 + count], solution[1 + count:])

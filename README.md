@@ -38,7 +38,8 @@ The extracted figures come from `signoff run signoff/sielo.toml` in `.ci/run`, w
 leaf from its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from
 the assembled core's extraction. The schematic figures come from `make schematic`, the same benches
 on the leaf schematics with no wiring at all. The tanks are tuned for the extracted capacitance, so
-the bare schematic is not always the better of the two. The model is not built yet.
+the bare schematic is not always the better of the two. The model rows come from the cascaded
+two-port model of `doc/model.rst`, which is fitted from block benches on the extracted leaves.
 
 | Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
 |---|---|---|---|---|---|
@@ -55,6 +56,8 @@ the bare schematic is not always the better of the two. The model is not built y
 | 4 GHz tone gain after READY | 9 dB or more | 20.7 dB | ss_hot | 21.6 dB | ss_hot |
 | Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | 30 of 30 | ss_cold |
 | S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
+| Model S21 at 4 GHz against the transistors | 0.5 dB or less | 0.012 dB | ff_hot | not run | |
+| IIP3 stretch row, from the model | -10 dBm or more | -23.3 dBm, missed | ss_cold | not run | |
 
 The project's own rows hold as well: the body loop's gain margin is 36.0 dB or more, a PD pulse
 either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more, and a 1 ns PD pulse
@@ -67,10 +70,10 @@ it in the benches of `signoff/sielo.toml`.
 
 The picture is written by `layout/plot_core.py` (`make layout-plot`) from the core's GDS.
 
-The model rows, the sequencer's flow and gate-level runs, one of the planted faults, the
-datasheet and a runt case in the glitch bench are not built yet and stand on `signoff/pending`,
-which `make check` prints. Design failures met on the way are in
-`doc/failures.rst`, the review of the plan in `doc/design_review.rst`, and the noise contributions at
+The sequencer's flow and gate-level runs and the datasheet are not built yet and stand on
+`signoff/pending`, which `make check` prints. Design failures met on the way are in
+`doc/failures.rst`, the review of the plan in `doc/design_review.rst`, the model and its intercept in
+`doc/model.rst`, and the noise contributions at
 the worst corner in `doc/noise.rst`.
 
 ## Sign-off
@@ -102,8 +105,9 @@ make all
 | `make schematic` | every bench on the bare schematics |
 | `make layout-plot` | the picture of the core in `doc/` |
 | `make check` | the test command: pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make model` | the cascaded two-port model against the transistors at each corner |
+| `make iip3` | two tones through the whole circuit at tt, then the model's intercept at tt |
 | `make seq` | the sequencer's self-checking Icarus bench and reset test, failing unless both counts are zero |
-| `make model` | not built yet, and it says so |
 
 `.ci/run` installs the Python packages, builds everything from source, runs `make check` and prints
 the CI time.
@@ -116,7 +120,7 @@ the CI time.
 | `layout/` | one Magic script for each leaf, `sielo_core.tcl` for the assembled core, and the picture's script |
 | `spice/` | `sielo_core.spice` joins the leaves, `sielo_top.spice` adds the coils and the well stand-ins |
 | `rtl/` | the sequencer, its d_cosim wrapper, its self-checking Icarus bench and its reset test |
-| `benches/` | ngspice decks of the benches, with the leaf benches and the ctrl_buf width sweep |
-| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits and wake figures, and the runner of the sequencer's Icarus benches |
+| `benches/` | ngspice decks of the benches, with the leaf benches, the model's block benches in `benches/model/` and the ctrl_buf width sweep |
+| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits, wake figures and the cascaded model, and the runner of the sequencer's Icarus benches |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (whole circuit, leaves, core), the locked limits and the pending list |
