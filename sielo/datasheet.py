@@ -250,12 +250,44 @@ def results_table(config, extracted, schematic):
     return "\n".join(lines) + "\n"
 
 
+# Model against the transistors
+def read_model(path):
+    with open(path, newline="") as handle:
+        records = list(csv.DictReader(handle))
+    if not records:
+        raise DataError(f"{path} has no rows")
+    return {name: np.array([float(record[name]) for record in records]) for name in records[0]}
+
+
+def model_plot(run, name, out):
+    figure, (gain, error) = plt.subplots(2, 1, figsize=(6.4, 5.0), sharex=True,
+                                         gridspec_kw={"height_ratios": (3, 2)})
+    for corner in CORNERS:
+        table = read_model(bench_file(run, "model", corner, "model.csv"))
+        frequency = table["frequency_hz"] / 1e9
+        gain.plot(frequency, table["transistor_s21_db"], color=COLOURS[corner], lw=1.5, label=corner)
+        gain.plot(frequency, table["model_s21_db"], color=COLOURS[corner], lw=0, marker="o", ms=3)
+        error.plot(frequency, table["model_s21_db"] - table["transistor_s21_db"], color=COLOURS[corner], lw=1)
+    gain.set_ylabel("S21 (dB)")
+    gain.set_title("transistors (lines) and cascaded model (dots)", fontsize=9)
+    error.set_ylabel("model - transistors (dB)")
+    error.set_xlabel("frequency (GHz)")
+    for axes in (gain, error):
+        axes.grid(True, lw=0.3)
+    gain.legend(fontsize=7)
+    caption(figure, name)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
+
+
 PLOTS = {
     "datasheet_sparam.png": sparam_plot,
     "datasheet_nf.png": noise_plot,
     "datasheet_stability.png": stability_plot,
     "datasheet_wake.png": wake_plot,
     "datasheet_mc.png": mc_plot,
+    "datasheet_model.png": model_plot,
 }
 
 
