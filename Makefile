@@ -2,6 +2,8 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 
 CONFIG := signoff/sielo.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -14,9 +16,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORE_LAYOUT := build/gds/sielo_core.gds
 CORE_NETLIST := build/core/sielo_core.spice
 PYTHON_EXE ?= python3
+FLOW_RESULT := build/flow/results/6_final.odb
+SEQ_CELLS := build/flow/sielo_seq_cells.spice
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists gds rtl python-packages sim wake mc noise-share loop crossings schematic check core layout-plot model iip3 seq clean
-all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST)
+.PHONY: all netlists gds rtl flow python-packages sim wake mc noise-share loop crossings schematic check core layout-plot model iip3 seq clean
+all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST) $(SEQ_CELLS)
 
 include rtl/rtl.mk
 
@@ -63,6 +68,15 @@ doc/sielo_core_layout.png: $(CORE_LAYOUT) layout/plot_core.py
 	$(PYTHON_EXE) layout/plot_core.py $(CORE_LAYOUT) $@
 
 rtl: build/rtl/sielo_seq_cosim.vvp rtl-check
+
+# Sequencer through the stock OpenROAD flow, and its routed netlist as the kit's transistor cells
+flow: $(FLOW_RESULT)
+
+$(FLOW_RESULT): rtl/sielo_seq.sv flow/config.mk flow/sielo_seq.sdc flow/run.sh
+	sh flow/run.sh
+
+$(SEQ_CELLS): $(FLOW_RESULT) flow/cells.py $(KIT_CELLS)
+	$(PYTHON_EXE) flow/cells.py build/flow/results/6_final.def $(KIT_CELLS) $@
 
 # Python packages that the product code and the tests import
 PYTHON_PACKAGES := scikit-rf numpy matplotlib pytest

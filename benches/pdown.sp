@@ -3,7 +3,7 @@ Sielo powered-down current with PD high and the clock running
 .include spice/sielo_core.spice
 .include spice/sielo_top.spice
 .include benches/include/reference.spice
-.include benches/include/sielo_seq_cosim.spice
+.include build/flow/sielo_seq_cells.spice
 
 .param period=31.25n
 
@@ -25,7 +25,7 @@ Vpd PD_SOURCE 0 {vdd}
 Rpd PD_SOURCE PD 1k
 
 Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
-Xseq CLK RST_N PDS FC READY VDD 0 sielo_seq_dcosim
+Xseq CLK RST_N PDS FC READY VDD 0 sielo_seq_cells
 Cready READY 0 20f
 
 .control

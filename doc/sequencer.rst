@@ -131,4 +131,112 @@ The hd cells use high-threshold PMOS devices that run near threshold at ss, 1.08
 timing views do not cover the lowest supply. The routed netlist must therefore be simulated as kit
 transistor cells at ss, 1.08 V, 0 C, from PD release to READY and with the shortest PDS pulse that
 ctrl_buf makes, and READY must come within 250 ns of PD release. If it does not, the cell library
-changes. This run is not built yet and stands on the pending list.
+changes. The bench that does this is described below, and it shows that the rerun after the shortest
+pulse misses the budget at that corner.
+
+Flow
+----
+
+``make flow`` runs ``flow/run.sh``, which takes ``rtl/sielo_seq.sv`` through the stock OpenROAD
+flow for sky130hd with the design's own ``flow/config.mk`` and ``flow/sielo_seq.sdc``. The flow's
+work, log, report and result folders all lie under ``build/flow``, and each run starts clean. The
+routed design has 29 cells with devices: seven dfrtp_1 flops, the gating cell, eleven gates, four
+port buffers, the tie cell, and a three-buffer clock tree behind the gating cell with one dummy load.
+CLK reaches the gating cell's clock pin and nothing else.
+
+The die is 36 um by 36 um with a 2 um margin around the core. The stock power grid needs about
+29 um of core for its first met4 and met5 straps, and that sets the size rather than the cells,
+which fill under a third of the core. We name a plain buf_2 for the port buffers, because
+buffer_ports otherwise picks a delay cell, and limit the clock tree to clkbuf_4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+     - Reason
+   * - CLK
+     - 31.25 ns period
+     - the 32 MHz bench clock
+   * - PDS, RST_N
+     - 5 ns maximum delay, no hold check
+     - asynchronous clears taken in by the synchroniser, which must reach every flop and the gate
+       within the stretcher's shortest pulse
+   * - FC, READY
+     - output delay 0 ns, 20 fF load
+     - each must follow its clock edge within one cycle
+   * - inputs
+     - driven by inv_2
+     - a small on-chip driver
+
+The flow repairs both corners at once (CORNERS = slow fast, with ss_n40C_1v28 and ff_n40C_1v56)
+with a hold margin of 0.1 ns. ``flow/report.py``, the command bench ``flow``, then reads the
+routed result. It counts the router's DRC and check_antennas' violations, checks the loads on CLK,
+and times the routed netlist with its parasitics in OpenSTA, one Liberty at a time, with a 5 %
+derate early and late.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - violations
+     - 0
+   * - clock_other_loads
+     - 0
+   * - setup slack, ss_n40C_1v28
+     - 3.049 ns
+   * - hold slack, ss_n40C_1v28
+     - 2.000 ns
+   * - setup slack, ff_n40C_1v56
+     - 4.745 ns
+   * - hold slack, ff_n40C_1v56
+     - 0.317 ns
+
+These come from ``signoff sim signoff/sielo.toml flow --corner tt``. The worst setup slack is on
+the 5 ns bound from PDS to the gating cell, and the register paths have about 25 ns to spare. The
+whole flow takes about 95 s of CPU time on one thread.
+
+Transistor cells
+----------------
+
+``flow/cells.py`` turns the routed DEF into ``build/flow/sielo_seq_cells.spice``, a subcircuit
+``sielo_seq_cells`` with the pins of the d_cosim one. Every placed cell comes from the kit's
+sky130_fd_sc_hd SPICE library with its pins mapped by name, VPWR and VPB on VDD, VGND and VNB on
+VSS. Fill and tap cells are left out because their kit subcircuits hold no devices. ``make all``
+builds the file. signoff replaces the kit cells' subcircuits in a deck with its own, and the
+[[cell]] entries in ``signoff/sielo.toml`` make it simulate them from the kit's layout with its
+C-only extraction, so each cell of the routed netlist needs such an entry. Routing parasitics
+between the cells are left out.
+
+The pdown bench uses these cells with the clock running and PD high. With
+``signoff sim signoff/sielo.toml pdown --corner ff_hot``, ipd_ua is 0.878 uA, against 0.568 uA
+with the RTL through d_cosim and 0.723 uA with the cells' plain kit netlists.
+
+The seq_low_supply bench runs the whole circuit with these cells at ss_cold, without the tone. A
+copy of ctrl_buf measures the stretcher's delays in a first run, and the second run places the PD
+release and then, with READY high, a 380 ps PD pulse, so that both PDS falls come 2 ns after a
+rising clock edge. ctrl_buf's own bench puts the trip at 369.8 ps at ss_cold, and every width that
+trips gives the shortest full-swing PDS pulse, 20.7 ns here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - Limit
+   * - PD release to READY
+     - 249.5 ns
+     - 250 ns
+   * - READY cleared by the pulse, FC low
+     - yes, 15.3 ns after the pulse
+     - within 20 ns
+   * - trip-width pulse to the new READY
+     - 255.1 ns
+     - 250 ns
+
+These come from ``signoff sim signoff/sielo.toml seq_low_supply --corner ss_cold``. The cells need
+12.5 ns from the clock edge to READY at 1.08 V and 0 C, and the stretcher takes 20.2 ns from the
+release and 25.8 ns from the trip-width pulse to its PDS fall, so the rerun misses by 5.1 ns and
+stands on the pending list. A run without the clock tree and port buffers gave 250.2 ns and
+255.8 ns, since the gating cell and the flops then drive their loads alone.

@@ -12,7 +12,8 @@ from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
 from sielo.tone import read_transient
 from sielo.touchstone import DataError, read_s2p, write_s2p
-from sielo.wake import check_phases, glitch_figures, half_supply, release_phases, wake_figures
+from sielo.wake import (check_phases, glitch_figures, half_supply, low_supply_figures, release_phases,
+                        wake_figures)
 
 BAND = (3.2e9, 4.7e9)
 STABILITY_BAND = (0.1e9, 20e9)
@@ -90,6 +91,12 @@ def iip3_figures(folder, tone_dbm):
     ]
 
 
+def low_supply_figures_of(folder):
+    time, ready, pd, pds, fc, clk = read_transient(
+        Path(folder) / "low_supply.data", "v(ready)", "v(pd)", "v(pds)", "v(fc)", "v(clk)")
+    return low_supply_figures(time, ready, pd, pds, fc, clk)
+
+
 def _sparam_db(folder):
     # Read back through the written Touchstone file, so the figures come from what is delivered.
     folder = Path(folder)
@@ -112,7 +119,7 @@ def _format(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch", "iip3"))
+    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch", "iip3", "low_supply"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
     parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
@@ -147,8 +154,10 @@ def main(argv=None):
             figures = iip3_figures(arguments.folder, arguments.tone_dbm)
         elif arguments.bench == "wake":
             figures = wake_figures_of(arguments.folder, arguments.final_window)
-        else:
+        elif arguments.bench == "glitch":
             figures = glitch_figures_of(arguments.folder, arguments.final_window, arguments.runt)
+        else:
+            figures = low_supply_figures_of(arguments.folder)
     except Exception as error:
         print(f"sielo.report: error: {error}", file=sys.stderr)
         return 1

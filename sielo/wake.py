@@ -139,3 +139,55 @@ def runt_figures(time, out, ready, pulse, level, final, drop_limit, window):
     ready_ok = drop - pulse <= drop_limit and rerun - pulse <= 250e-9
     return [("runt_tripped", 1), ("runt_ready_ok", 1 if ready_ok else 0), ("runt_tone_db", tone),
             ("runt_rerun_ns", (rerun - pulse) * 1e9)]
+
+
+def low_supply_figures(time, ready, pd, pds, fc, clk, phase_window=(0.5e-9, 4e-9), drop_limit=20e-9):
+    """Figures of the low-supply bench: one release, then one trip-width PD pulse while READY is high.
+
+    Both PDS falls must come just after a rising clock edge. The pulse must clear READY within
+    drop_limit while FC stays low, and the rerun must pulse FC again before the new READY.
+    """
+    level = half_supply(pd)
+    supply = 2 * level
+    falls = edges(time, pd, level, rising=False)
+    rises = edges(time, pd, level, rising=True)
+    if len(falls) != 2 or len(rises) != 1:
+        raise DataError(f"expected a release and one PD pulse, found {len(falls)} falls and {len(rises)} rises")
+    release, pulse = falls[0], rises[0]
+    if not release < pulse < falls[1]:
+        raise DataError("the PD pulse does not follow the release")
+
+    phases = release_phases(time, pd, pds, clk, level)
+    for phase in phases:
+        if not phase_window[0] <= phase <= phase_window[1]:
+            raise DataError(f"PDS falls {phase * 1e9:.3g} ns from the nearest clock edge, not just after one")
+
+    # First sequence
+    ready_rise = crossing_time(time, ready, level, after=release, rising=True)
+    if ready_rise > pulse:
+        raise DataError("READY was not high when the PD pulse came")
+    fc_rise = crossing_time(time, fc, level, after=release, rising=True)
+    if crossing_time(time, fc, level, after=fc_rise, rising=False) > ready_rise:
+        raise DataError("READY rose before FC fell after the release")
+
+    # Pulse and rerun
+    pds_rise = crossing_time(time, pds, level, after=pulse, rising=True)
+    pds_fall = crossing_time(time, pds, level, after=pds_rise, rising=False)
+    high = time[(time >= pds_rise) & (time <= pds_fall)]
+    swing = pds[(time >= pds_rise) & (time <= pds_fall)] >= 0.9 * supply
+    pds_pulse = float(high[swing][-1] - high[swing][0]) if swing.any() else 0.0
+
+    drop = crossing_time(time, ready, level, after=pulse, rising=False)
+    fc_held = float(np.max(fc[(time >= pulse) & (time <= pds_fall)])) < 0.1 * supply
+    cleared = 1 if drop - pulse <= drop_limit and drop < pds_fall and fc_held else 0
+
+    rerun_fc = crossing_time(time, fc, level, after=pds_fall, rising=True)
+    rerun_fc_fall = crossing_time(time, fc, level, after=rerun_fc, rising=False)
+    rerun = crossing_time(time, ready, level, after=drop, rising=True)
+    if rerun < rerun_fc_fall:
+        raise DataError("READY rose again before the rerun's FC pulse ended")
+
+    return [("ready_ns", (ready_rise - release) * 1e9), ("cleared", cleared),
+            ("drop_ns", (drop - pulse) * 1e9), ("rerun_ns", (rerun - pulse) * 1e9),
+            ("pds_pulse_ns", pds_pulse * 1e9), ("release_phase_ns", phases[0] * 1e9),
+            ("pulse_phase_ns", phases[1] * 1e9)]
