@@ -3,7 +3,8 @@ Sequencer
 
 ``sielo_seq`` brings the core from power-down to a settled gain. When PDS falls, a two-flop
 synchroniser takes the release into the clock domain. FC then goes high for exactly three cycles and
-closes the fast-charge switches, and READY rises one cycle after FC falls. PDS or RST_N clears every
+closes the fast-charge switches, and READY rises on the falling clock edge half a cycle after FC
+falls. PDS or RST_N clears every
 flop at once, so a new PD pulse at any point restarts the sequence from its first edge. While PDS is
 high the kit's clock-gating cell, sky130_fd_sc_hd__dlclkp_1, stops the internal clock. That cell is
 the only load on CLK.
@@ -37,9 +38,17 @@ Timing
 ------
 
 Counted from a release just after a rising edge, the synchroniser sets at edges 1 and 2, FC rises at
-edge 3 and falls at edge 6, and READY rises at edge 7. A release just before an edge gains almost one
-cycle, so READY comes between 187.5 ns and 218.75 ns after the PDS fall, plus the stretch of
-ctrl_buf and the flops' own delay. The wake bench runs both cases at every corner.
+edge 3 and falls at edge 6, and READY rises on the falling edge after edge 6. A release just before
+an edge gains almost one cycle, so READY comes between 171.875 ns and 203.125 ns after the PDS fall,
+plus the stretch of ctrl_buf and the cells' own delay. The wake bench runs both cases at every
+corner.
+
+READY takes the falling edge, not the next rising one as first planned, because the cells are slow
+at ss, 1.08 V and 0 C. There the stretcher takes 20 ns from the PD release to the PDS fall, and the
+routed cells take about 12 ns from a clock edge to READY, which left 0.5 ns of the 250 ns budget on
+a release and missed it by 5.1 ns after a PD pulse at the stretcher's trip width (see Transistor
+cells). The core settles within a few nanoseconds of the FC release, so half a cycle still leaves
+room for the charge injection of the FC switches to settle before READY.
 
 In the transistor benches the RTL runs in Icarus through d_cosim. The wrapper
 ``sielo_seq_cosim`` takes the inputs as one vector {RST_N, PDS, CLK} and drives {READY, FC}. It holds
@@ -56,10 +65,11 @@ be zero.
 
 The self-checking bench ``sielo_seq_tb`` keeps its own count of the rising CLK edges after each
 release, which are the edges that the gating cell lets through while PDS is low. From that count it
-expects FC high from edge 3 to edge 6 and READY high from edge 7. Half a picosecond after every event
+expects FC high from edge 3 to edge 6 and READY high from the falling edge after edge 6. Half a
+picosecond after every event
 on an input or an output, it compares FC and READY with the expectation and checks that READY is not
 high together with FC. Each edge of FC and READY must also fall on its own clock edge, and with the
-clock running READY must come between 187.5 ns and 218.75 ns after the release. The bench also
+clock running READY must come between 171.875 ns and 203.125 ns after the release. The bench also
 checks that the internal clock rises only with CLK and never while PDS is high. Every failed check
 counts once.
 
@@ -77,7 +87,8 @@ edge that sets FC, has no width, and only the settled levels are judged there.
    * - Release phase
      - PDS falls 0 to 31.25 ns after a rising edge in steps of 0.25 ns, 1, 2 and 10 ps on either side
        of the rising edge, and on and 1 ps on either side of the falling edge
-     - FC from edge 3 to edge 6 and READY from edge 7, 187.5 ns to 218.75 ns after the release
+     - FC from edge 3 to edge 6 and READY from the falling edge after edge 6, 171.875 ns to
+       203.125 ns after the release
    * - PD pulse
      - PDS pulses of 5 ns, 30.75 ns and 93.75 ns, starting 0, 0.5, 15.625 and 30.75 ns after each of
        edges 1 to 9, so in the synchroniser, in FC and in READY
@@ -117,22 +128,23 @@ set in the declarations are in place before any process runs, so Icarus never sh
 falling clear_n, and with the clock stopped FC and READY stay unknown. This comes from the
 edge-triggered clear of the RTL model, since a flop's clear in silicon acts on its level.
 
-The planted fault ``ready_during_fc`` decodes READY from the next step with the wrong comparison, so
-READY rises at edge 5 while FC is still high. The bench counts 3724 failures on it and none on the
-RTL as it stands.
+The planted fault ``ready_during_fc`` decodes READY with the wrong comparison, so READY rises on the
+falling edge after edge 5 while FC is still high. The bench counts 2304 failures on it and none on
+the RTL as it stands (``python3 -m sielo.seq`` on a patched copy).
 
 Hardening
 ---------
 
-The sequencer is to be built from sky130_fd_sc_hd cells through the kit's OpenROAD flow and timed at
-ss_n40C_1v28 and ff_n40C_1v56 with a 5 % derate, since no Liberty of the kit reaches 1.08 V.
+The sequencer is built from sky130_fd_sc_hd cells through the kit's OpenROAD flow and timed at
+ss_n40C_1v28 and ff_n40C_1v56 with a 5 % derate. No Liberty of the kit reaches 1.08 V, so the slow
+view is the nearest one, at 1.28 V and -40 C.
 
 The hd cells use high-threshold PMOS devices that run near threshold at ss, 1.08 V and 0 C, so the
 timing views do not cover the lowest supply. The routed netlist must therefore be simulated as kit
 transistor cells at ss, 1.08 V, 0 C, from PD release to READY and with the shortest PDS pulse that
 ctrl_buf makes, and READY must come within 250 ns of PD release. If it does not, the cell library
-changes. The bench that does this is described below, and it shows that the rerun after the shortest
-pulse misses the budget at that corner.
+changes. The bench that does this is described below. It first showed the rerun after the shortest
+pulse missing the budget, which READY on the falling edge has put right.
 
 Flow
 ----
@@ -140,8 +152,9 @@ Flow
 ``make flow`` runs ``flow/run.sh``, which takes ``rtl/sielo_seq.sv`` through the stock OpenROAD
 flow for sky130hd with the design's own ``flow/config.mk`` and ``flow/sielo_seq.sdc``. The flow's
 work, log, report and result folders all lie under ``build/flow``, and each run starts clean. The
-routed design has 29 cells with devices: seven dfrtp_1 flops, the gating cell, eleven gates, four
-port buffers, the tie cell, and a three-buffer clock tree behind the gating cell with one dummy load.
+routed design has 29 cells with devices: six dfrtp_1 flops and one dfrtn_1 for READY, the gating
+cell, ten gates, five port buffers, the tie cell, and a four-buffer clock tree behind the gating
+cell.
 CLK reaches the gating cell's clock pin and nothing else.
 
 The die is 36 um by 36 um with a 2 um margin around the core. The stock power grid needs about
@@ -185,16 +198,17 @@ derate early and late.
    * - clock_other_loads
      - 0
    * - setup slack, ss_n40C_1v28
-     - 3.049 ns
+     - 3.051 ns
    * - hold slack, ss_n40C_1v28
-     - 2.000 ns
+     - 2.011 ns
    * - setup slack, ff_n40C_1v56
-     - 4.745 ns
+     - 4.741 ns
    * - hold slack, ff_n40C_1v56
-     - 0.317 ns
+     - 0.319 ns
 
 These come from ``signoff sim signoff/sielo.toml flow --corner tt``. The worst setup slack is on
-the 5 ns bound from PDS to the gating cell, and the register paths have about 25 ns to spare. The
+the 5 ns bound from PDS to the gating cell. The register paths have about 25 ns to spare, and the
+half-cycle paths into READY about 10 ns. The
 whole flow takes about 95 s of CPU time on one thread.
 
 Transistor cells
@@ -226,17 +240,19 @@ trips gives the shortest full-swing PDS pulse, 20.7 ns here.
      - ss_cold
      - Limit
    * - PD release to READY
-     - 249.5 ns
+     - 238.9 ns
      - 250 ns
    * - READY cleared by the pulse, FC low
      - yes, 15.3 ns after the pulse
      - within 20 ns
    * - trip-width pulse to the new READY
-     - 255.1 ns
+     - 244.5 ns
      - 250 ns
 
-These come from ``signoff sim signoff/sielo.toml seq_low_supply --corner ss_cold``. The cells need
-12.5 ns from the clock edge to READY at 1.08 V and 0 C, and the stretcher takes 20.2 ns from the
-release and 25.8 ns from the trip-width pulse to its PDS fall, so the rerun misses by 5.1 ns and
-stands on the pending list. A run without the clock tree and port buffers gave 250.2 ns and
-255.8 ns, since the gating cell and the flops then drive their loads alone.
+These come from ``signoff sim signoff/sielo.toml seq_low_supply --corner ss_cold``. The stretcher
+takes 20.2 ns from the release and 25.8 ns from the trip-width pulse to its PDS fall, because its
+latch resolves slowly near the trip. With READY on the rising edge, as first planned, the cells
+needed 12.5 ns from the clock edge to READY, and the same bench gave 249.5 ns and 255.1 ns. A run of
+that netlist without the clock tree and port buffers gave 250.2 ns and 255.8 ns, since the gating
+cell and the flops then drive their loads alone. READY on the falling edge gains 10.6 ns of the
+15.6 ns half cycle at this corner.

@@ -2,8 +2,9 @@
 
 // Wake-up sequencer of the Sielo LNA. A release of PDS and RST_N is taken in
 // through a two-flop synchroniser, after which FC is held high for three clock
-// cycles and READY rises one cycle after FC falls. PDS or RST_N clears every
-// flop at once, and the clock is gated off by the kit's gating cell while PDS is high.
+// cycles and READY rises on the falling clock edge half a cycle after FC falls.
+// PDS or RST_N clears every flop at once, and the clock is gated off by the kit's
+// gating cell while PDS is high.
 module sielo_seq (
     input  logic CLK,
     input  logic RST_N,
@@ -58,13 +59,16 @@ module sielo_seq (
 
   // Registered outputs
   always_ff @(posedge clock or negedge clear_n) begin
-    if (!clear_n) begin
-      FC    <= 1'b0;
-      READY <= 1'b0;
-    end else begin
-      FC    <= (step_next != '0) && (step_next <= CHARGE_CYCLES);
-      READY <= (step > CHARGE_CYCLES);
-    end
+    if (!clear_n) FC <= 1'b0;
+    else FC <= (step_next != '0) && (step_next <= CHARGE_CYCLES);
+  end
+
+  // READY takes the falling edge after FC falls. The core settles within a few
+  // nanoseconds of the FC release, and the half cycle saved is the margin that
+  // the cells need at 1.08 V and 0 C, where they are slowest.
+  always_ff @(negedge clock or negedge clear_n) begin
+    if (!clear_n) READY <= 1'b0;
+    else READY <= (step > CHARGE_CYCLES);
   end
 
 endmodule

@@ -4,11 +4,13 @@
 module sielo_seq_tb;
 
   localparam real PERIOD = 31.25;
-  localparam real READY_EARLIEST = 187.5;
-  localparam real READY_LATEST = 218.75;
+  localparam real READY_EARLIEST = 171.875;
+  localparam real READY_LATEST = 203.125;
   localparam int FIRST_FC_EDGE = 3;
   localparam int LAST_FC_EDGE = 5;
-  localparam int READY_EDGE = 7;
+
+  // READY rises on the falling edge that follows this rising edge
+  localparam int READY_EDGE = 6;
   localparam int SHOWN_FAILURES = 20;
 
   // Every check waits this long after the event that calls it, so that all the zero-delay updates
@@ -57,6 +59,8 @@ module sielo_seq_tb;
   logic    released;
   realtime release_time;
   realtime last_rise;
+  realtime last_fall;
+  logic    fell_since_rise;
   realtime last_pds_change;
   int      edges;
   int      shift;
@@ -66,14 +70,22 @@ module sielo_seq_tb;
     $timeformat(-9, 3, " ns", 0);
     released = 1'b0;
     last_rise = -1.0;
+    last_fall = -1.0;
+    fell_since_rise = 1'b0;
     last_pds_change = -1.0;
     checks = 0;
     failures = 0;
     case_name = "power-up";
   end
 
+  always @(negedge CLK) begin
+    last_fall = $realtime;
+    fell_since_rise = 1'b1;
+  end
+
   always @(posedge CLK) begin
     last_rise = $realtime;
+    fell_since_rise = 1'b0;
     if (released) begin
       if (release_time == $realtime) shift = -1;
       else edges++;
@@ -108,7 +120,7 @@ module sielo_seq_tb;
   endfunction
 
   function automatic logic expected_ready();
-    return released && step() >= READY_EDGE;
+    return released && (step() > READY_EDGE || (step() == READY_EDGE && fell_since_rise));
   endfunction
 
   // Level checks
@@ -137,11 +149,13 @@ module sielo_seq_tb;
   // Each edge of FC and READY must come at its own clock edge, or, falling, from a clear. An edge
   // that is undone in its own time step has no width and is left to the level checks. It comes
   // when PDS or RST_N falls in the same time step as the clock edge that sets FC or READY.
-  task automatic expect_edge(input string what, input realtime at, input int edge_number);
+  task automatic expect_edge(input string what, input realtime at, input int edge_number,
+                             input logic falling = 1'b0);
     checks++;
     if (!released) fail($sformatf("%s while the sequencer is cleared", what));
-    else if (at != last_rise || step() != edge_number)
-      fail($sformatf("%s %0d edges after the release, expected at edge %0d", what, step(), edge_number));
+    else if (at != (falling ? last_fall : last_rise) || step() != edge_number)
+      fail($sformatf("%s %0d edges after the release, expected at %s %0d", what, step(),
+                     falling ? "the falling edge after edge" : "edge", edge_number));
   endtask
 
   realtime fc_rise_at;
@@ -168,7 +182,7 @@ module sielo_seq_tb;
   always @(posedge READY) begin
     ready_rise_at = $realtime;
     #(SETTLE);
-    if (READY === 1'b1) expect_edge("READY rise", ready_rise_at, READY_EDGE);
+    if (READY === 1'b1) expect_edge("READY rise", ready_rise_at, READY_EDGE, 1'b1);
     if (READY === 1'b1 && released && ready_time_valid) begin
       ready_delay = ready_rise_at - release_time;
       timed_releases++;
