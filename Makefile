@@ -20,7 +20,7 @@ FLOW_RESULT := build/flow/results/6_final.odb
 SEQ_CELLS := build/flow/sielo_seq_cells.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists gds rtl flow python-packages sim wake mc noise-share loop crossings schematic check core layout-plot model iip3 seq clean
+.PHONY: all netlists gds rtl flow python-packages sim wake mc noise-share loop crossings schematic check core datasheet layout-plot model iip3 seq clean
 all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST) $(SEQ_CELLS)
 
 include rtl/rtl.mk
@@ -60,6 +60,12 @@ $(CORE_NETLIST): $(NETLISTS) spice/sielo_core.spice
 core: $(CORE_LAYOUT) $(CORE_NETLIST)
 	signoff run signoff/sielo_leaves.toml
 	signoff run signoff/sielo_core.toml
+
+# Datasheet curves and results table, from the folder of the last `signoff run signoff/sielo.toml`
+# and the schematic runs that `make schematic` keeps
+datasheet:
+	python3 -m sielo.datasheet plots build/signoff/sielo doc
+	python3 -m sielo.datasheet table build/signoff/sielo doc/datasheet_results.rst --schematic build/schematic/*.csv
 
 # Picture of the core for the documentation
 layout-plot: doc/sielo_core_layout.png

@@ -204,6 +204,50 @@ The plan was read once more after its first changes, by reading alone, before th
      - The noise came mostly from M2, Rd1 and the replica's tracking, with a 15 % rise in M1's
        current on top. s11 at ff_cold reads -8.54 dB on the extraction.
 
+Review of the sequencer change
+------------------------------
+
+The low-supply run of the routed sequencer missed its budget (case 4.1), and READY moved from the
+rising edge one cycle after FC falls to the falling edge half a cycle after it. That change was read
+once more against the plan, by reading and with the Icarus benches, the Yosys check, a flow rebuild
+with OpenSTA, and one wake run at ss_cold cut to its first release. The logic and its timing held.
+The findings were about the record around the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 50
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, and the test or run that covers it
+   * - E1
+     - The plan still gives READY at edge 7, a worst case of 218.75 ns, and charge injection settled
+       within one cycle before READY.
+     - moderate
+     - The sequencer document and this table carry the change, and the plan's owner is asked to
+       amend the plan. The core settles within a few nanoseconds of the FC fall (-0.86 dB at 0 ns,
+       +0.20 dB at 2 ns, +0.14 dB at 5 ns in the wake run at ss_cold), and ready_settled holds at all
+       five corners.
+   * - E2
+     - The README, this table and the failure notes still gave wake and glitch figures from READY on
+       the rising edge.
+     - moderate
+     - Updated from the CI run that follows the change.
+   * - E3
+     - The SDC timed READY from the falling edge to the next rising edge, half a cycle, while its
+       comment said one cycle.
+     - note
+     - READY's output delay is now taken from the falling edge; the flow bench's slacks are
+       unchanged, since the worst setup path is PDS to the gating cell.
+   * - E4
+     - The sequencer document miscounted the routed cells.
+     - note
+     - Corrected against the routed netlist.
+
+The same reading put the rerun after a trip-width pulse with PDS falling right at a clock edge,
+rather than 2 ns after one, near 246.5 ns at ss_cold, inside the 250 ns but by about 3.5 ns.
+
 Crossings
 ---------
 

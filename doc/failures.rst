@@ -249,3 +249,28 @@ LVS matches after it merges the series units.
 left 0.04 um slots beside the heads, and a link end taken from an earlier unit length sat 5 nm
 under the heads (m1.2). The link under a via now covers the via's whole pad, and the link ends come
 from the generated heads at the final length.
+
+Sequencer
+---------
+
+**READY late at the lowest supply.** The routed sequencer as kit transistor cells at ss, 1.08 V,
+0 C gave READY 249.5 ns after PD release and 255.1 ns after a PD pulse at the stretcher's trip width,
+against 250 ns (seq_low_supply at ss_cold). The hd cells' high-threshold PMOS run near threshold
+there, so the cells took 12.5 ns from a clock edge to READY, and the stretcher took 20.2 ns from the
+release and 25.8 ns from the trip-width pulse to its PDS fall. READY now takes the falling clock edge
+after FC falls, half a cycle earlier, which gives 238.9 ns and 244.5 ns.
+
+**A clear level set before time zero.** A reset test that gave RST_N and PDS their levels in their
+declarations left every flop unknown, because Icarus shows the flops no falling clear_n when the level
+is in place before any process runs. The reset test drives its inputs from its first process at time
+zero, and the sequencer document says why.
+
+Model
+-----
+
+**Intercept short of the stretch row.** The cascaded model gives -23.3 to -16.9 dBm of input
+intercept against the -10 dBm stretch row. The gain stage and the follower carry almost all of
+1/IIP3, and three attempts on the schematic (more follower current, less gain-stage gain, M3
+degeneration) each broke the power, S21 or noise row before they reached -10 dBm. The design stays
+as it is, and the stretch row stays printed as missed (the model's document, section "Attempts on
+the intercept").

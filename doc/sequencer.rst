@@ -153,8 +153,8 @@ Flow
 flow for sky130hd with the design's own ``flow/config.mk`` and ``flow/sielo_seq.sdc``. The flow's
 work, log, report and result folders all lie under ``build/flow``, and each run starts clean. The
 routed design has 29 cells with devices: six dfrtp_1 flops and one dfrtn_1 for READY, the gating
-cell, ten gates, five port buffers, the tie cell, and a four-buffer clock tree behind the gating
-cell.
+cell, eleven gates, four port buffers, one buffer that the flow added on the clear, the tie cell,
+and a three-buffer clock tree behind the gating cell with one dummy load.
 CLK reaches the gating cell's clock pin and nothing else.
 
 The die is 36 um by 36 um with a 2 um margin around the core. The stock power grid needs about
@@ -176,8 +176,8 @@ buffer_ports otherwise picks a delay cell, and limit the clock tree to clkbuf_4.
      - asynchronous clears taken in by the synchroniser, which must reach every flop and the gate
        within the stretcher's shortest pulse
    * - FC, READY
-     - output delay 0 ns, 20 fF load
-     - each must follow its clock edge within one cycle
+     - output delay 0 ns from the rising edge for FC and from the falling edge for READY, 20 fF load
+     - each must follow the edge that sets it within one cycle
    * - inputs
      - driven by inv_2
      - a small on-chip driver

@@ -13,5 +13,7 @@ set_input_delay 0.0 -clock clock [get_ports {PDS RST_N}]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports {PDS RST_N}]
 set_false_path -hold -from [get_ports {PDS RST_N}]
 
-# FC and READY drive the core's switches, so each must follow its clock edge within one cycle
-set_output_delay 0.0 -clock clock [get_ports {FC READY}]
+# FC drives the core's fast-charge switches and must follow its rising edge within one cycle. READY
+# comes from the falling edge, so its output delay is taken from the falling edge too.
+set_output_delay 0.0 -clock clock [get_ports FC]
+set_output_delay 0.0 -clock clock -clock_fall [get_ports READY]
