@@ -149,13 +149,14 @@ iip3: all
 	signoff sim $(CONFIG) iip3 --corner tt
 	signoff sim $(CONFIG) model --corner tt
 
-# Sequencer RTL in Icarus: the self-checking bench and the reset test
-seq:
+# Sequencer: the self-checking Icarus bench and the reset test, then the flow's violations and slack
+seq: $(FLOW_RESULT)
 	@mkdir -p build/seq
 	python3 -m sielo.seq build/seq > build/seq/figures.txt
 	@cat build/seq/figures.txt
 	@grep -qx 'failures = 0' build/seq/figures.txt && grep -qx 'unknown_outputs = 0' build/seq/figures.txt \
 	  || { echo "make seq: the sequencer benches failed, see build/seq" >&2; exit 1; }
+	python3 flow/report.py build/flow
 
 clean:
 	rm -rf build

@@ -42,8 +42,12 @@ def bench_file(run, bench, corner, name):
     return path
 
 
-def caption(figure, text):
-    figure.text(0.01, 0.01, text, fontsize=6, color="dimgrey")
+def finish(figure, name, out, bottom=0.04):
+    """Name the run in the lower corner and write the PNG."""
+    figure.text(0.01, 0.01, name, fontsize=6, color="dimgrey")
+    figure.tight_layout(rect=(0, bottom, 1, 1))
+    figure.savefig(out, dpi=110)
+    plt.close(figure)
 
 
 def shade_band(axes):
@@ -67,10 +71,7 @@ def sparam_plot(run, name, out):
     panels[1].set_ylim(-30, 0)
     panels[2].set_ylim(-30, 0)
     panels[0].legend(fontsize=7)
-    caption(figure, name)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish(figure, name, out)
 
 
 # Noise figure
@@ -84,10 +85,7 @@ def noise_plot(run, name, out):
     axes.set_ylabel("noise figure (dB)")
     axes.grid(True, lw=0.3)
     axes.legend(fontsize=7)
-    caption(figure, name)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish(figure, name, out)
 
 
 # Stability
@@ -107,10 +105,7 @@ def stability_plot(run, name, out):
     for axes in (top, bottom):
         axes.grid(True, which="both", lw=0.3)
     top.legend(fontsize=7)
-    caption(figure, name)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish(figure, name, out)
 
 
 # Wake transient
@@ -137,10 +132,7 @@ def wake_plot(run, name, out, corner="ss_cold"):
     tone.set_xlabel("time (ns)")
     for axes in (logic, tone):
         axes.grid(True, lw=0.3)
-    caption(figure, name)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish(figure, name, out)
 
 
 # Mismatch histograms
@@ -161,10 +153,7 @@ def mc_plot(run, name, out, corner="ss_cold", samples=30):
         axes.set_title(f"mean {values.mean():.2f} dB, sigma {values.std(ddof=1):.3f} dB", fontsize=9)
         axes.grid(True, lw=0.3)
     panels[0].set_ylabel(f"samples of {samples}, {corner}")
-    caption(figure, name)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish(figure, name, out, bottom=0.05)
 
 
 # Results table
@@ -275,10 +264,7 @@ def model_plot(run, name, out):
     for axes in (gain, error):
         axes.grid(True, lw=0.3)
     gain.legend(fontsize=7)
-    caption(figure, name)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(out, dpi=110)
-    plt.close(figure)
+    finish(figure, name, out)
 
 
 PLOTS = {

@@ -1,0 +1,313 @@
+Sielo datasheet
+===============
+
+Sielo is a low-noise amplifier hard macro for 3.2 to 4.7 GHz on SKY130, made for the receive path of
+a duty-cycled impulse-radio UWB ranging chip. The chip powers it down between pulse windows, and
+Sielo wakes from power-down to a settled gain in less than 250 ns.
+
+The input is a common-gate nfet_01v8 in an isolated p-well. A resistive divider from its cascode
+drain holds the device's body 0.22 to 0.28 V above its source, which lowers the threshold and adds
+gmb to the input conductance, so the stage matches 50 ohm at a current that a 1.2 V supply allows.
+A cascoded common-source stage with a series-peaked drain tank gives the gain, and a source follower
+drives 50 ohm. A bias bank, a body network and a fast-charge network bring the core up from
+power-down under a small sequencer built from sky130_fd_sc_hd cells.
+
+The macro has two parts. The drawn core, ``sielo_core``, holds every active device, the bias, the
+body network, the pulse stretcher and the MIM coupling capacitors in 253 by 134 um. The four coils
+(Ls1, Ld1, Ld2 and Lp) sit outside it at labelled pins on the top metal. The sequencer,
+``sielo_seq``, is hardened on its own through the kit's OpenROAD flow.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - RFIN
+     - input
+     - RF input, matched to 50 ohm, AC coupled inside
+   * - OUT
+     - output
+     - RF output into 50 ohm, AC coupled inside
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, one supply for the core and the sequencer
+   * - IBIAS
+     - input
+     - 100 uA reference current sourced from the chip's own supply, cut off inside while PD is high
+   * - PD
+     - input
+     - power-down, active high, asynchronous
+   * - CLK
+     - input
+     - 32 MHz clock of the sequencer, 31.25 ns period
+   * - RST_N
+     - input
+     - sequencer reset, active low, asynchronous
+   * - READY
+     - output
+     - high once the gain has settled after a release of PD
+   * - FC
+     - sequencer to core
+     - fast-charge pulse, three clock cycles long
+   * - PDS
+     - core to sequencer
+     - stretched PD, the sequencer's asynchronous clear
+   * - XS
+     - core to coil
+     - Ls1 from XS to VSS, 4 nH
+   * - XD1
+     - core to coil
+     - Ld1 from VDD to XD1, 4.8 nH
+   * - XD2, XG5
+     - core to coil
+     - Ld2 from VDD to XD2, 4.4 nH, and Lp from XD2 to XG5, 1.5 nH
+   * - VB
+     - core to chip
+     - body of the input device, a port so that the p-well junction can be modelled outside the
+       core; leave it open
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply, VDD to VSS
+     - 1.08 to 1.32 V
+   * - Ambient temperature
+     - 0 to 70 C
+   * - Band
+     - 3.2 to 4.7 GHz
+   * - Source and load
+     - 50 ohm
+   * - IBIAS reference
+     - 100 uA from a PMOS source on the chip supply
+   * - Coils
+     - Q of 8 at 4 GHz, modelled as L with series R
+   * - Clock
+     - 32 MHz, edges of 0.5 ns
+
+Every figure is judged at five corners, each of which meets both ends of the resistor and capacitor
+spread and of the temperature range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - 0 C
+     - high
+   * - ss_hot
+     - slow
+     - 1.08 V
+     - 70 C
+     - low
+   * - ff_cold
+     - fast
+     - 1.32 V
+     - 0 C
+     - high
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 70 C
+     - low
+
+Results
+-------
+
+The table gives each row of the specification and each of the project's own rows, with its minimum,
+its typical figure at tt and its maximum over the corners at which it is judged. These figures come
+from the extracted leaves, in the CI run of ``signoff run signoff/sielo.toml`` whose curves are shown
+below. Each leaf is simulated from its C-only extraction, joined by ``spice/sielo_core.spice`` with
+the straps' capacitance from the assembled core's extraction. The last column is the worst figure of
+the bare schematics, with no wiring at all, from ``make schematic``. The coils are tuned for the
+extracted capacitance, so the bare schematic is not always the better of the two.
+
+.. include:: datasheet_results.rst
+
+Rows of the sequencer and its flow are judged once, and the stretch rows gate nothing. The S11
+stretch row is missed at ff_cold, and the intercept stretch row is missed at every corner. The
+section "Attempts on the intercept" of the model's document gives the reasons and three attempts.
+
+Power-down and wake-up
+----------------------
+
+PD is asynchronous and acts on the core directly through the pulse stretcher in ctrl_buf. A PD pulse
+either leaves PDS at its rail or drives PDS and PDS_B full swing for at least the stretcher's
+minimum width. PDS clamps every bias line to its off rail, opens the IBIAS switch and the top of the
+body divider, grounds the body, and clears the sequencer. While PDS is high the sequencer's clock is
+gated off, so only the gating cell's own clock pin still switches.
+
+When PD falls, PDS follows after the stretch. The sequencer takes the release through a two-flop
+synchroniser, holds FC high for three clock cycles while the fast-charge switches bring every slow
+node to its final value, and raises READY on the falling clock edge half a cycle after FC falls.
+READY therefore comes 171.875 to 203.125 ns after the PDS fall, by the phase of the release, plus
+the cells' own delay. A new PD pulse at any point clears FC and READY at once and restarts the
+sequence.
+
+.. list-table:: Power-down and wake timing on the extracted leaves, CI run of ``signoff run signoff/sielo.toml``
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - PD rise to PDS rise, ns
+     - 1.94
+     - 4.10
+     - 3.11
+     - 1.28
+     - 1.22
+   * - PD fall to PDS fall after a long PD pulse, ns
+     - 11.4
+     - 20.3
+     - 12.1
+     - 11.2
+     - 7.64
+   * - Narrowest PD pulse that trips the stretcher, ps
+     - 272
+     - 370
+     - 309
+     - 250
+     - 213
+   * - Shortest full-swing PDS pulse, ns
+     - 11.1
+     - 20.6
+     - 11.9
+     - 10.8
+     - 7.30
+   * - PD release to READY, worst of two release phases, ns
+     - 228.7
+     - 237.6
+     - 229.4
+     - 228.5
+     - 225.0
+   * - Tone level at READY against its final level, dB
+     - 0.024
+     - 0.089
+     - 0.016
+     - 0.053
+     - 0.016
+
+The stretcher's figures come from the ctrl_buf bench (``benches/blocks/ctrl_buf_tb.sp``) and the
+wake figures from the wake bench, which releases PD 2 ns before and 2 ns after a rising clock edge
+and reports the later READY. At tt, a 1 ns PD pulse while READY is high drops READY 2.6 ns later and
+the sequence reruns to a new READY 232.2 ns after the pulse. A PD pulse at the stretcher's trip width
+of 272 ps trips it, and the sequence reruns to READY 222.2 ns after that pulse with the tone within
+0.02 dB of its final level.
+
+Cascaded model
+--------------
+
+The cascaded two-port model describes the amplifier as its input stage, gain stage and follower,
+each fitted at the corner of the run from block benches on the same extracted leaves. Its S21 at
+4 GHz lies within 0.012 dB of the transistors' at every corner, and it gives the input intercept,
+which is a stretch row. The model's own document, "Cascaded two-port model", describes the blocks,
+the equations and three attempts on the intercept.
+
+.. list-table:: Model at 4 GHz, ``make model`` on the extracted leaves
+   :header-rows: 1
+
+   * - Corner
+     - Model S21
+     - Transistor S21
+     - Model NF
+     - Model IIP3
+   * - tt
+     - 25.71 dB
+     - 25.72 dB
+     - 4.11 dB
+     - -19.9 dBm
+   * - ss_cold
+     - 24.94 dB
+     - 24.95 dB
+     - 4.10 dB
+     - -23.3 dBm
+   * - ss_hot
+     - 20.76 dB
+     - 20.77 dB
+     - 5.34 dB
+     - -20.6 dBm
+   * - ff_cold
+     - 28.01 dB
+     - 28.01 dB
+     - 3.17 dB
+     - -20.4 dBm
+   * - ff_hot
+     - 23.56 dB
+     - 23.57 dB
+     - 4.50 dB
+     - -16.9 dBm
+
+The noise figures of this table come from ngspice's ``sp`` noise analysis at 4 GHz, which leaves out
+flicker noise. The nf row is judged on the ``.noise`` bench over the band. One two-tone transient of
+the whole extracted circuit at tt (``make iip3``) gives -19.9 dBm at -45 dBm a tone, against the
+model's -19.9 dBm.
+
+Curves
+------
+
+Every curve below is drawn by ``python3 -m sielo.datasheet plots`` (``make datasheet``) from the
+folder of the CI run named in its lower corner, on the extracted leaves.
+
+.. figure:: datasheet_sparam.png
+
+   S21, S11 and S22 from 0.1 to 20 GHz at the five corners, with the band shaded.
+
+.. figure:: datasheet_nf.png
+
+   Noise figure over the band from the ``.noise`` bench, with the source at 290 K.
+
+.. figure:: datasheet_stability.png
+
+   Rollett K and the magnitude of delta from 0.1 to 20 GHz.
+
+.. figure:: datasheet_wake.png
+
+   Wake at ss_cold: two releases of PD, the first 2 ns before a clock edge and the second 2 ns after
+   one, with PDS, FC, READY and the amplitude of the 4 GHz tone at OUT.
+
+.. figure:: datasheet_mc.png
+
+   S21 and S11 at 4 GHz over the 30 fixed-seed mismatch samples at ss_cold.
+
+.. figure:: datasheet_model.png
+
+   S21 of the transistors and of the cascaded model at each corner, and their difference.
+
+.. figure:: sielo_core_layout.png
+
+   Layout of ``sielo_core``, 253 by 134 um, drawn by ``layout/plot_core.py`` from the core's GDS.
+
+Notes
+-----
+
+The sequencer's timing views are the kit's ss_n40C_1v28 and ff_n40C_1v56 Liberty, with a 5 %
+derate. No Liberty of the kit reaches 1.08 V, so the slow view is the nearest one, and the routed
+sequencer is simulated as kit transistor cells at ss, 1.08 V, 0 C in the whole circuit instead.
+There READY comes 238.9 ns after PD release, and 244.5 ns after a PD pulse at the stretcher's trip
+width (``signoff sim signoff/sielo.toml seq_low_supply --corner ss_cold``).
+
+The p-well and deep n-well junctions of the input device are modelled by their capacitance at the
+drawn areas in ``spice/sielo_top.spice``, because the kit's combined diode models stop the operating
+point. This stays an open item of the sign-off tool on ``signoff/pending``.

@@ -84,18 +84,23 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 
 ## Set-up and use
 
-The machine provides ngspice, xschem, Magic, Icarus Verilog, Yosys, the SKY130 kit under `$PDK_ROOT`
-and `signoff`. Two commands set up a checkout:
+The machine provides ngspice, xschem, Magic, Icarus Verilog, Yosys, OpenROAD with the flow scripts
+under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT` and `signoff`. Two commands set up a checkout
+and show that it works:
 
 ```
-python3 -m pip install scikit-rf numpy matplotlib pytest
-make all
+make sim
+make check
 ```
+
+`make sim` installs the Python packages that the code imports (scikit-rf, numpy, matplotlib and
+pytest, from PyPI), builds everything and runs the S-parameter and noise benches at tt. `make check`
+is the test command.
 
 | Command | What it does |
 |---|---|
-| `make all` | netlists of the leaf schematics, the GDS of each leaf and of the core, the core's LVS netlist, the Icarus image of the sequencer and its Yosys check |
-| `make sim` | S-parameters and noise at tt through `signoff sim` |
+| `make all` | netlists of the leaf schematics, the GDS of each leaf and of the core, the core's LVS netlist, the Icarus image of the sequencer and its Yosys check, the sequencer through the OpenROAD flow and its routed netlist as kit transistor cells |
+| `make sim` | the Python packages, `make all`, then S-parameters and noise at tt through `signoff sim` |
 | `make wake` | the wake-up transient at tt with the sequencer in the loop |
 | `make mc` | 30 fixed-seed mismatch samples at ss_cold |
 | `make core` | the leaves and the assembled core through DRC, LVS and their rows on the extraction |
@@ -107,10 +112,12 @@ make all
 | `make check` | the test command: pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make model` | the cascaded two-port model against the transistors at each corner |
 | `make iip3` | two tones through the whole circuit at tt, then the model's intercept at tt |
-| `make seq` | the sequencer's self-checking Icarus bench and reset test, failing unless both counts are zero |
+| `make seq` | the sequencer's self-checking Icarus bench and reset test, failing unless both counts are zero, then the routed sequencer's violations, slack and clock loads |
+| `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` |
+| `make datasheet` | the datasheet's curves and results table from the last run of `signoff/sielo.toml` and `make schematic` |
 
-`.ci/run` installs the Python packages, builds everything from source, runs `make check` and prints
-the CI time.
+`.ci/run` installs the Python packages and GNU time where it is missing, builds everything from
+source, runs `make check` and prints the CI time.
 
 ## Layout of the repository
 
@@ -120,7 +127,9 @@ the CI time.
 | `layout/` | one Magic script for each leaf, `sielo_core.tcl` for the assembled core, and the picture's script |
 | `spice/` | `sielo_core.spice` joins the leaves, `sielo_top.spice` adds the coils and the well stand-ins |
 | `rtl/` | the sequencer, its d_cosim wrapper, its self-checking Icarus bench and its reset test |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints, the reporting script of the flow bench, and the converter of the routed netlist to kit cells |
 | `benches/` | ngspice decks of the benches, with the leaf benches, the model's block benches in `benches/model/` and the ctrl_buf width sweep |
-| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits, wake figures and the cascaded model, and the runner of the sequencer's Icarus benches |
+| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits, wake figures and the cascaded model, the runner of the sequencer's Icarus benches, and the datasheet's curves and table |
+| `doc/` | the datasheet, the model, the sequencer, the noise shares, the design review and the design failures |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (whole circuit, leaves, core), the locked limits and the pending list |
