@@ -126,7 +126,7 @@ crossings: all
 # bench's table is kept in build/schematic, because the next run of that bench empties its folder.
 schematic: all
 	@mkdir -p build/schematic
-	for bench in sparam noise power pdown wake glitch ctrl_buf body_loop; do \
+	for bench in sparam noise power pdown wake glitch ctrl_buf body_loop model; do \
 	  signoff sim $(CONFIG) $$bench --schematic || exit 1; \
 	  cp build/signoff/sielo.sim.$$bench/spec/values.csv build/schematic/$$bench.csv || exit 1; \
 	done

@@ -143,7 +143,8 @@ extracted capacitance, so the bare schematic is not always the better of the two
 
 .. include:: datasheet_results.rst
 
-Rows of the sequencer and its flow are judged once, and the stretch rows gate nothing. The S11
+Rows of the sequencer's benches and flow are judged once, and they and the low-supply run have no
+schematic figure. The stretch rows gate nothing. The S11
 stretch row is missed at ff_cold, and the intercept stretch row is missed at every corner. The
 section "Attempts on the intercept" of the model's document gives the reasons and three attempts.
 
@@ -197,24 +198,28 @@ sequence.
      - 10.8
      - 7.30
    * - PD release to READY, worst of two release phases, ns
-     - 228.7
-     - 237.6
-     - 229.4
-     - 228.5
-     - 225.0
+     - 213.1
+     - 222.0
+     - 213.8
+     - 212.9
+     - 209.4
    * - Tone level at READY against its final level, dB
-     - 0.024
-     - 0.089
-     - 0.016
-     - 0.053
-     - 0.016
+     - 0.026
+     - 0.117
+     - 0.047
+     - 0.074
+     - 0.009
 
 The stretcher's figures come from the ctrl_buf bench (``benches/blocks/ctrl_buf_tb.sp``) and the
 wake figures from the wake bench, which releases PD 2 ns before and 2 ns after a rising clock edge
-and reports the later READY. At tt, a 1 ns PD pulse while READY is high drops READY 2.6 ns later and
-the sequence reruns to a new READY 232.2 ns after the pulse. A PD pulse at the stretcher's trip width
-of 272 ps trips it, and the sequence reruns to READY 222.2 ns after that pulse with the tone within
-0.02 dB of its final level.
+and reports the later READY. At tt, a 1 ns PD pulse while READY is high drops READY 2.6 ns later, and
+the sequence reruns to a new READY 216.5 ns after the pulse. A PD pulse at the stretcher's trip width
+of 272 ps trips it, and the sequence reruns to READY 206.6 ns after that pulse, with the tone within
+0.005 dB of its final level.
+
+While PD is high the macro draws 0.88 uA at ff_hot from VDD and IBIAS together, with the routed
+sequencer as kit transistor cells and its clock running. Of this, 0.38 uA comes from VDD and
+0.50 uA flows from the bench reference into IBIAS and through the open series switch.
 
 Cascaded model
 --------------

@@ -48,14 +48,15 @@ a second reading of the plan and are kept here in our own words.
        it would add more. No bench simulated the sequencer's current.
      - moderate
      - The gating cell is the only load on CLK, which ``make rtl-check`` holds on the RTL.
-     - open: pd_current with the sequencer as kit transistor cells, and the flow's netlist checked
-       for a buffer on CLK (pending items pdown_sequencer_netlist and seq_flow)
+     - pd_current at ff_hot with the routed sequencer as kit transistor cells and the clock running,
+       0.88 uA; clock_other_loads, 0 pins on CLK beside the gating cell's in the routed netlist
    * - R6
      - The worst wake is one cycle of phase plus six cycles, 218.75 ns, not 187.5 ns.
      - moderate
-     - Budget restated, no register stage added.
+     - Budget restated, no register stage added. READY has since moved to the falling edge (case
+       4.1), which makes the worst case 203.125 ns.
      - ready_time at all five corners, with release 2 placed so that PDS falls just after an edge
-       (225.0 to 237.6 ns)
+       (209.4 to 222.0 ns)
    * - R7
      - At ss with low resistors the tank resistors are 14.8 % low and band-worst S21 drops by about
        2 dB.
@@ -74,17 +75,20 @@ a second reading of the plan and are kept here in our own words.
      - Nothing shows the sequencer's gates working at ss, 1.08 V, 0 C, where the high-threshold PMOS
        of the hd cells run near threshold and a 5 ns PDS pulse may be too short to clear READY.
      - moderate
-     - The routed sequencer is to be simulated as transistor cells at that corner from PD release to
-       READY, with the shortest PDS pulse, and held to 250 ns.
-     - open: pending item seq_gates_low_supply, since the flow and its netlist are not built yet
+     - The routed sequencer runs as kit transistor cells in the whole circuit at that corner. It
+       first gave READY 249.5 ns after PD release and 255.1 ns after a trip-width PD pulse, so READY
+       moved to the falling clock edge half a cycle after FC falls.
+     - seq_cells_ready 238.9 ns, seq_cells_cleared, and seq_cells_rerun 244.5 ns at ss_cold
+       (seq_low_supply bench); the review of the change below
    * - 4.2
      - Releasing PD just after a clock edge gives the core its longest time to settle. PDS falling
-       just before an edge gives READY after only 187.5 ns plus the stretch.
+       just before an edge gives READY after only 187.5 ns plus the stretch (171.875 ns since READY
+       moved to the falling edge).
      - moderate
      - The wake bench makes two releases in one run, placed by the PDS fall: 2 ns before an edge and
        2 ns after one. A copy of ctrl_buf in the bench measures the stretch so the releases follow it
        at every corner. ready_ns and settle_db are the worst of the two.
-     - ready_time and ready_settled at all five corners; the short release reads 201.5 ns at tt
+     - ready_time and ready_settled at all five corners; the short release reads 185.9 ns at tt
    * - 4.3
      - Reading the final level near the end of the run can compare READY with a level that is still
        moving, and a level above the final one read as a negative difference passes.
@@ -138,8 +142,9 @@ unless the row says otherwise.
      - A latch decides behind an input filter and only its full-swing output empties the timing
        capacitor, so a pulse either does nothing or gives a full stretch.
      - ctrl_runt and ctrl_stretch at all five corners from the ctrl_buf width sweep: the largest runt
-       is 33 uV (ff_hot), the shortest stretch 7.3 ns (ff_hot); glitch rerun at tt 232.2 ns. Open:
-       a runt case in the whole-circuit glitch bench (pending item glitch_runt)
+       is 33 uV (ff_hot), the shortest stretch 7.3 ns (ff_hot); glitch rerun at tt 216.5 ns; a PD
+       pulse at the trip width in the whole-circuit glitch bench at tt trips the stretcher and reruns
+       to READY in 206.6 ns with the tone within 0.005 dB (glitch_runt_ready, glitch_runt_tone)
    * - C4
      - The Touchstone reader refuses valid two-port files in other units, formats and reference
        resistances, and with a noise block.
@@ -164,9 +169,11 @@ unless the row says otherwise.
    * - C7
      - READY comes one cycle after FC falls, while the output settles about 3 ns after it.
      - note
-     - None. The cycle is the margin for the hardened sequencer's gates at 1.08 V.
-     - ready_time at all five corners (237.6 ns at ss_cold); seq_gates_low_supply stays on the
-       pending list
+     - None at first, as the cycle was the margin for the hardened sequencer's gates at 1.08 V. The
+       low-supply run of case 4.1 used that margin up, and READY now comes half a cycle after FC
+       falls.
+     - ready_time and ready_settled at all five corners (222.0 ns and 0.12 dB at ss_cold); the
+       seq_cells rows at ss_cold
 
 Review of the changed plan
 --------------------------

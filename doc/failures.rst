@@ -194,8 +194,9 @@ width, and a larger size is clamped with only a note on standard error. The scri
 res_high_po_0p35 model, which adds about 590 ohm of heads to 1112 ohm/um, where the schematic's
 res_high_po gave R1 in ctrl_buf about 57 kohm. The extraction gives 65 kohm, so the stretch is about
 13 % longer on the extraction (20.6 ns against 16.6 ns at ss_cold). We kept the drawn length, because
-the wake budget still holds with READY at 237.6 ns at ss_cold, and the shortest stretch at ff_hot is
-7.3 ns against the 5 ns row.
+the wake budget still held, with READY at 237.6 ns at ss_cold at the time, and the shortest stretch at
+ff_hot is 7.3 ns against the 5 ns row. The longer stretch counts in the low-supply miss under
+Sequencer below.
 
 **Via on a MIM top plate.** Magic refuses a via4 stacked on the capacitor's contact ("Can't overlap
 those layers"), and unrelated metal3 must keep 1.2 um from the bottom plate and 1.34 um from capm. The

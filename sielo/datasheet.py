@@ -183,7 +183,9 @@ def read_values(paths, netlist):
 
 
 def figure_text(value):
-    if value == 0 or 0.01 <= abs(value) < 1e4:
+    if value == int(value) and abs(value) < 1e4:
+        return str(int(value))
+    if 0.01 <= abs(value) < 1e4:
         return f"{value:#.3g}".rstrip(".") if abs(value) < 100 else f"{value:.1f}"
     return f"{value:.2e}"
 

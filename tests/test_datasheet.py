@@ -36,7 +36,7 @@ def test_table_rows(tmp_path):
     config.write_text(CONFIG)
     extracted = tmp_path / "extracted.csv"
     schematic = tmp_path / "schematic.csv"
-    write_values(extracted, [("s21", "tt", 20.0, "dB", "configured"), ("s21", "ss_hot", 14.46, "dB", "configured"),
+    write_values(extracted, [("s21", "tt", 20.01, "dB", "configured"), ("s21", "ss_hot", 14.46, "dB", "configured"),
                              ("s21", "ss_cold vdd=1.32", 3.0, "dB", "configured"),
                              ("body_bias", "tt", 0.25, "V", "configured")])
     write_values(schematic, [("s21", "ss_hot", 12.5, "dB", "schematic"), ("s21", "tt", 17.6, "dB", "schematic"),

@@ -34,12 +34,14 @@ none of them is a self-biased loop that could rest at zero current.
 
 ## Results
 
-The extracted figures come from `signoff run signoff/sielo.toml` in `.ci/run`, which simulates every
-leaf from its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from
-the assembled core's extraction. The schematic figures come from `make schematic`, the same benches
-on the leaf schematics with no wiring at all. The tanks are tuned for the extracted capacitance, so
-the bare schematic is not always the better of the two. The model rows come from the cascaded
-two-port model of `doc/model.rst`, which is fitted from block benches on the extracted leaves.
+`signoff run` ends SIGNOFF PASS on all three configurations in the CI run of 24 December 2026
+(`.ci/run` on a clean clone with an empty HOME, 1344 s on eight cores, 1043 s of it in the benches
+of `signoff/sielo.toml`). The extracted figures come from that run, which simulates every leaf from
+its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the
+assembled core's extraction. The schematic figures come from `make schematic`, the same benches on
+the leaf schematics with no wiring at all. The tanks are tuned for the extracted capacitance, so the
+bare schematic is not always the better of the two. The datasheet (`doc/datasheet.rst`) gives every
+row with its minimum, typical and maximum over the corners, and the main curves.
 
 | Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
 |---|---|---|---|---|---|
@@ -47,34 +49,44 @@ two-port model of `doc/model.rst`, which is fitted from block benches on the ext
 | S11, 3.2 to 4.7 GHz | -7 dB or less | -8.54 dB | ff_cold | -8.69 dB | ff_cold |
 | NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot | 5.88 dB | ss_hot |
 | Active power | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
-| Powered-down current, sequencer as RTL | 2 uA or less, ff_hot | 0.57 uA | ff_hot | 0.56 uA | ff_hot |
-| PD release to READY | 250 ns or less | 237.6 ns | ss_cold | 233.7 ns | ss_cold |
-| Level at READY against final | 1 dB or less | 0.09 dB | ss_cold | 0.04 dB | ff_cold |
+| Powered-down current, sequencer as kit cells | 2 uA or less, ff_hot | 0.88 uA | ff_hot | 0.71 uA | ff_hot |
+| PD release to READY | 250 ns or less | 222.0 ns | ss_cold | 218.1 ns | ss_cold |
+| Level at READY against final | 1 dB or less | 0.12 dB | ss_cold | 0.07 dB | ss_hot |
 | Body above source | 0.2 to 0.35 V | 0.223 to 0.280 V | ss_cold, ff_cold | 0.226 to 0.288 V | ss_cold, ff_cold |
 | Rollett K, 0.1 to 20 GHz | above 1 | 360 | ff_cold | 148 | ff_cold |
 | Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ss_hot | 0.990 | ss_hot |
 | 4 GHz tone gain after READY | 9 dB or more | 20.7 dB | ss_hot | 21.6 dB | ss_hot |
 | Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | 30 of 30 | ss_cold |
+| Model S21 at 4 GHz against the transistors | 0.5 dB or less | 0.012 dB | ff_hot | 0.005 dB | ss_hot |
+| Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | | |
+| Routed sequencer: violations, worst setup and hold slack | 0, 0 ns or more | 0, 3.05 ns and 0.32 ns | ss_n40C_1v28, ff_n40C_1v56 | | |
 | S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
-| Model S21 at 4 GHz against the transistors | 0.5 dB or less | 0.012 dB | ff_hot | not run | |
-| IIP3 stretch row, from the model | -10 dBm or more | -23.3 dBm, missed | ss_cold | not run | |
+| IIP3 stretch row, from the model | -10 dBm or more | -23.3 dBm, missed | ss_cold | -24.6 dBm, missed | ss_cold |
 
-The project's own rows hold as well: the body loop's gain margin is 36.0 dB or more, a PD pulse
-either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more, and a 1 ns PD pulse
-while READY is high reruns the sequence to a new READY 232.2 ns later, all on the extraction. The
-assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a band-worst S21 of
-19.90, 14.36 and 22.91 dB at tt, ss_hot and ff_cold. The CI run took 902 s on eight cores, 833 s of
-it in the benches of `signoff/sielo.toml`.
+The project's own rows hold as well, on the extraction. The body loop's gain margin is 36.0 dB or
+more. A PD pulse either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more. At tt
+a 1 ns PD pulse while READY is high reruns the sequence to a new READY 216.5 ns later, and a pulse
+at the stretcher's trip width reruns it in 206.6 ns. The routed sequencer as kit transistor cells
+at ss, 1.08 V, 0 C gives READY 238.9 ns after PD release and 244.5 ns after a trip-width PD pulse,
+and the routed CLK net reaches the clock-gating cell alone. The model's own S21 at 4 GHz is 20.8 dB
+or more. The assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a
+band-worst S21 of 19.90, 14.36 and 22.91 dB at tt, ss_hot and ff_cold.
+
+All four planted faults are caught, in five entries: the body divider returned to VSS (body_bias),
+the deep n-well left out of cg_stage (LVS), the follower's gate stopper drawn with W and L swapped
+(s21, and the model's own S21 in a second entry), and READY raised while FC is still high (the
+sequencer bench).
 
 ![Layout of sielo_core](doc/sielo_core_layout.png)
 
 The picture is written by `layout/plot_core.py` (`make layout-plot`) from the core's GDS.
 
-The sequencer's flow and gate-level runs and the datasheet are not built yet and stand on
-`signoff/pending`, which `make check` prints. Design failures met on the way are in
-`doc/failures.rst`, the review of the plan in `doc/design_review.rst`, the model and its intercept in
-`doc/model.rst`, and the noise contributions at
-the worst corner in `doc/noise.rst`.
+Both stretch rows are missed and gate nothing. The intercept is held by the gain ahead of the
+follower, and three attempts on it are recorded in `doc/model.rst`. The only item left on
+`signoff/pending`, which `make check` prints, is a `tool:` row on the kit's well diodes. Design
+failures met on the way are in `doc/failures.rst`, the review of the plan and of its changes in
+`doc/design_review.rst`, the sequencer in `doc/sequencer.rst`, and the noise contributions at the
+worst corner in `doc/noise.rst`.
 
 ## Sign-off
 
