@@ -35,7 +35,7 @@ none of them is a self-biased loop that could rest at zero current.
 ## Results
 
 `signoff run` ends SIGNOFF PASS on all three configurations in the CI run of 24 December 2026
-(`.ci/run` on a clean clone with an empty HOME, 1344 s on eight cores, 1043 s of it in the benches
+(`.ci/run` on a clean clone with an empty HOME, 1220 s on eight cores, 940 s of it in the benches
 of `signoff/sielo.toml`). The extracted figures come from that run, which simulates every leaf from
 its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the
 assembled core's extraction. The schematic figures come from `make schematic`, the same benches on
