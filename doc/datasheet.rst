@@ -144,9 +144,11 @@ extracted capacitance, so the bare schematic is not always the better of the two
 .. include:: datasheet_results.rst
 
 Rows of the sequencer's benches and flow are judged once, and they and the low-supply run have no
-schematic figure. The stretch rows gate nothing. The S11
-stretch row is missed at ff_cold, and the intercept stretch row is missed at every corner. The
-section "Attempts on the intercept" of the model's document gives the reasons and three attempts.
+schematic figure. In the schematic runs the sequencer's kit cells come from the kit's plain SPICE,
+which gives their devices no junction areas, so the schematic figure of the powered-down current
+leaves out their junction leakage. The stretch rows gate nothing. The S11 stretch row is missed at
+ff_cold, and the intercept stretch row is missed at every corner. The section "Attempts on the
+intercept" of the model's document gives the reasons and three attempts.
 
 Power-down and wake-up
 ----------------------
@@ -218,7 +220,7 @@ of 272 ps trips it, and the sequence reruns to READY 206.6 ns after that pulse, 
 0.005 dB of its final level.
 
 While PD is high the macro draws 0.88 uA at ff_hot from VDD and IBIAS together, with the routed
-sequencer as kit transistor cells and its clock running. Of this, 0.38 uA comes from VDD and
+sequencer as kit transistor cells and its clock running (pdown bench, same CI run). Of this, 0.38 uA comes from VDD and
 0.50 uA flows from the bench reference into IBIAS and through the open series switch.
 
 Cascaded model

@@ -234,8 +234,8 @@ The findings were about the record around the change.
      - moderate
      - The sequencer document and this table carry the change, and the plan's owner is asked to
        amend the plan. The core settles within a few nanoseconds of the FC fall (-0.86 dB at 0 ns,
-       +0.20 dB at 2 ns, +0.14 dB at 5 ns in the wake run at ss_cold), and ready_settled holds at all
-       five corners.
+       +0.20 dB at 2 ns, +0.14 dB at 5 ns, in the wake deck at ss_cold cut to its first release and
+       run once outside CI), and ready_settled holds at all five corners in CI.
    * - E2
      - The README, this table and the failure notes still gave wake and glitch figures from READY on
        the rising edge.
@@ -250,10 +250,11 @@ The findings were about the record around the change.
    * - E4
      - The sequencer document miscounted the routed cells.
      - note
-     - Corrected against the routed netlist.
+     - Corrected against the routed netlist of ``make flow``.
 
-The same reading put the rerun after a trip-width pulse with PDS falling right at a clock edge,
-rather than 2 ns after one, near 246.5 ns at ss_cold, inside the 250 ns but by about 3.5 ns.
+The same reading estimated, from the seq_low_supply figures and not by a run, that the rerun after
+a trip-width pulse with PDS falling right at a clock edge, rather than 2 ns after one, comes near
+246.5 ns at ss_cold, inside the 250 ns but by about 3.5 ns. No bench runs that phase.
 
 Crossings
 ---------

@@ -225,7 +225,9 @@ between the cells are left out.
 
 The pdown bench uses these cells with the clock running and PD high. With
 ``signoff sim signoff/sielo.toml pdown --corner ff_hot``, ipd_ua is 0.878 uA, against 0.568 uA
-with the RTL through d_cosim and 0.723 uA with the cells' plain kit netlists.
+with the RTL through d_cosim and 0.723 uA with the cells' plain kit netlists. The plain netlists
+give their devices no junction areas, so they leave out the drain and source junction leakage, and
+the schematic figure of this row reads low for that reason.
 
 The seq_low_supply bench runs the whole circuit with these cells at ss_cold, without the tone. A
 copy of ctrl_buf measures the stretcher's delays in a first run, and the second run places the PD

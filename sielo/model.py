@@ -15,7 +15,7 @@ import numpy as np
 from sielo.noise import BOLTZMANN, T0
 from sielo.rf import check_cover, db10, db20
 from sielo.tone import read_transient, tone_amplitudes
-from sielo.touchstone import SPARAM_ORDER, DataError, check_scale, read_wrdata
+from sielo.touchstone import SPARAM_ORDER, DataError, read_complex_table
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "model"
@@ -287,16 +287,7 @@ class TwoPort:
 
 def read_two_port(path):
     """S-parameters and the noise correlation of `wrdata` S_1_1 ... Cy_2_2 from an sp noise run."""
-    names, rows = read_wrdata(path)
-    expected = ["frequency"] + [name for name in NOISY_ORDER for _ in range(2)]
-    if [name.lower() for name in names] != [name.lower() for name in expected]:
-        raise DataError(f"{path}: columns are '{' '.join(names)}', expected '{' '.join(expected)}'")
-    frequency = rows[:, 0]
-    if frequency[0] <= 0:
-        raise DataError(f"{path}: first frequency {frequency[0]:.9g} Hz is not positive")
-    check_scale(path, frequency)
-
-    pairs = rows[:, 1::2] + 1j * rows[:, 2::2]
+    frequency, pairs = read_complex_table(path, NOISY_ORDER)
     s = np.empty((len(frequency), 2, 2), dtype=complex)
     cy = np.empty_like(s)
     for index, (row, column) in enumerate(((0, 0), (1, 0), (0, 1), (1, 1))):

@@ -43,6 +43,22 @@ def _checked_trace(time, value):
     return time, value
 
 
+def _uniform_samples(time, value, t_start, t_stop, shortest_period, points):
+    """Resample on a uniform grid, since ngspice steps are not uniform, and refuse a trace too coarse
+    for the shortest period. The grid has at least `points` points and twice the trace's own."""
+    inside = (time > t_start) & (time < t_stop)
+    edges = np.concatenate(([t_start], time[inside], [t_stop]))
+    largest_step = np.max(np.diff(edges))
+    if largest_step > shortest_period / MIN_POINTS_PER_PERIOD * (1 + 1e-6):
+        raise DataError(
+            f"largest time step {largest_step:.4g} s in the fit window exceeds period/{MIN_POINTS_PER_PERIOD} "
+            f"({shortest_period / MIN_POINTS_PER_PERIOD:.4g} s); lower the transient's maximum step"
+        )
+    points = max(points, 2 * np.count_nonzero(inside))
+    grid = t_start + (np.arange(points) + 0.5) * ((t_stop - t_start) / points)
+    return grid, np.interp(grid, time, value)
+
+
 def tone_fit(time, value, frequency, t_start, t_stop):
     """Fit offset + A cos(2 pi f t + phase) over whole periods from t_start and return (A, phase, offset)."""
     time, value = _checked_trace(time, value)
@@ -56,18 +72,7 @@ def tone_fit(time, value, frequency, t_start, t_stop):
     if t_start < time[0] or t_end > time[-1]:
         raise DataError(f"fit window {t_start:.6g} to {t_end:.6g} s is outside the trace {time[0]:.6g} to {time[-1]:.6g} s")
 
-    # Resample on a uniform grid, since ngspice steps are not uniform, and refuse a trace too coarse for it.
-    inside = (time > t_start) & (time < t_end)
-    edges = np.concatenate(([t_start], time[inside], [t_end]))
-    largest_step = np.max(np.diff(edges))
-    if largest_step > period / MIN_POINTS_PER_PERIOD * (1 + 1e-6):
-        raise DataError(
-            f"largest time step {largest_step:.4g} s in the fit window exceeds period/{MIN_POINTS_PER_PERIOD} "
-            f"({period / MIN_POINTS_PER_PERIOD:.4g} s); lower the transient's maximum step"
-        )
-    points_per_period = max(MIN_POINTS_PER_PERIOD * 4, int(math.ceil(np.count_nonzero(inside) / periods)))
-    grid = t_start + (np.arange(periods * points_per_period) + 0.5) * (period / points_per_period)
-    samples = np.interp(grid, time, value)
+    grid, samples = _uniform_samples(time, value, t_start, t_end, period, periods * MIN_POINTS_PER_PERIOD * 4)
 
     phase_grid = 2 * np.pi * frequency * grid
     basis = np.column_stack((np.ones_like(grid), np.cos(phase_grid), np.sin(phase_grid)))
@@ -125,19 +130,9 @@ def tone_amplitudes(time, value, frequencies, t_start, t_stop):
     if t_start < time[0] or t_stop > time[-1]:
         raise DataError(f"fit window {t_start:.6g} to {t_stop:.6g} s is outside the trace {time[0]:.6g} to {time[-1]:.6g} s")
 
-    # Same resampling and step limit as tone_fit, on the highest frequency.
     shortest = 1.0 / np.max(frequencies)
-    inside = (time > t_start) & (time < t_stop)
-    edges = np.concatenate(([t_start], time[inside], [t_stop]))
-    largest_step = np.max(np.diff(edges))
-    if largest_step > shortest / MIN_POINTS_PER_PERIOD * (1 + 1e-6):
-        raise DataError(
-            f"largest time step {largest_step:.4g} s in the fit window exceeds period/{MIN_POINTS_PER_PERIOD} "
-            f"({shortest / MIN_POINTS_PER_PERIOD:.4g} s) of the highest tone; lower the transient's maximum step"
-        )
-    points = max(int(math.ceil(span / shortest)) * MIN_POINTS_PER_PERIOD * 4, 2 * np.count_nonzero(inside))
-    grid = t_start + (np.arange(points) + 0.5) * (span / points)
-    samples = np.interp(grid, time, value)
+    points = int(math.ceil(span / shortest)) * MIN_POINTS_PER_PERIOD * 4
+    grid, samples = _uniform_samples(time, value, t_start, t_stop, shortest, points)
 
     phases = 2 * np.pi * np.outer(grid, frequencies)
     basis = np.column_stack([np.ones_like(grid), np.cos(phases), np.sin(phases)])

@@ -57,25 +57,29 @@ def check_scale(path, scale, name="frequency", strict=True):
         )
 
 
-def read_sparam_data(data_path):
-    """Read the .sp bench table and return frequency and S as an (n, 2, 2) complex array."""
+def read_complex_table(data_path, order):
+    """Frequency and the complex columns of a `wrdata` table of an sp run, in the given order."""
     names, rows = read_wrdata(data_path)
 
     # ngspice 45 writes a complex vector as a real and an imaginary column under the same name,
     # and with wr_singlescale the frequency only once in front.
-    expected = ["frequency"] + [name for name in SPARAM_ORDER for _ in range(2)]
+    expected = ["frequency"] + [name for name in order for _ in range(2)]
     if [name.lower() for name in names] != [name.lower() for name in expected]:
         raise DataError(
             f"{data_path}: columns are '{' '.join(names)}', expected '{' '.join(expected)}' "
-            "(wrdata S_1_1 S_2_1 S_1_2 S_2_2 with wr_singlescale and wr_vecnames)"
+            f"(wrdata {' '.join(order)} with wr_singlescale and wr_vecnames)"
         )
 
     frequency = rows[:, 0]
     if frequency[0] <= 0:
         raise DataError(f"{data_path}: first frequency {frequency[0]:.9g} Hz is not positive")
     check_scale(data_path, frequency)
+    return frequency, rows[:, 1::2] + 1j * rows[:, 2::2]
 
-    pairs = rows[:, 1::2] + 1j * rows[:, 2::2]
+
+def read_sparam_data(data_path):
+    """Read the .sp bench table and return frequency and S as an (n, 2, 2) complex array."""
+    frequency, pairs = read_complex_table(data_path, SPARAM_ORDER)
     s = np.empty((len(frequency), 2, 2), dtype=complex)
     s[:, 0, 0] = pairs[:, 0]
     s[:, 1, 0] = pairs[:, 1]

@@ -40,7 +40,9 @@ of `signoff/sielo.toml`). The extracted figures come from that run, which simula
 its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the
 assembled core's extraction. The schematic figures come from `make schematic`, the same benches on
 the leaf schematics with no wiring at all. The tanks are tuned for the extracted capacitance, so the
-bare schematic is not always the better of the two. The datasheet (`doc/datasheet.rst`) gives every
+bare schematic is not always the better of the two. In the schematic runs the sequencer's kit cells
+come from the kit's plain SPICE, which gives their devices no junction areas, so the schematic
+powered-down current leaves out their junction leakage. The datasheet (`doc/datasheet.rst`) gives every
 row with its minimum, typical and maximum over the corners, and the main curves.
 
 | Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
