@@ -10,7 +10,7 @@ Vdd VDD 0 {vdd}
 Xref IBIAS bench_reference
 
 * control lines as ctrl_buf drives them while active
-Xctrl PD FC PDS PDS_B FAST FAST_B VDD 0 ctrl_buf
+Xctrl PD FC PDS PDS_B FAST FAST_B 0 READY VDD 0 ctrl_buf
 Vpd PD_SOURCE 0 0
 Rpd PD_SOURCE PD 1k
 Vfc FC_SOURCE 0 0

@@ -10,7 +10,7 @@ Vpd pd_test 0 pulse(0 {vdd} 24n 30p 30p 1n 1)
 Rpd pd_source pd 1k
 Vfc fc 0 0
 
-Xdut pd fc pds pds_b fast fast_b vdd 0 ctrl_buf
+Xdut pd fc pds pds_b fast fast_b 0 ready vdd 0 ctrl_buf
 
 * next-stage loads
 Cpds pds 0 150f

@@ -32,8 +32,8 @@ Vpd PD_SOURCE 0 pwl(0 0 300n 0 300.1n {vdd} 301.1n {vdd} 301.2n 0
 + 560n 0 560.03n {vdd} 560.272n {vdd} 560.302n 0)
 Rpd PD_SOURCE PD 1k
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
-Xseq CLK RST_N PDS FC READY VDD 0 sielo_seq_dcosim
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
+Xseq CLK RST_N PDS FC READY_SEQ VDD 0 sielo_seq_dcosim
 Cready READY 0 20f
 
 .control

@@ -8,14 +8,17 @@ Sielo S-parameters at 4 GHz for mismatch samples
 Vdd VDD 0 {vdd}
 Xref IBIAS bench_reference
 
-* PD and FC held low through their source resistance, PDS loaded by the sequencer clear
+* PD, FC and READY_SEQ held low through their source resistance, PDS loaded by the sequencer clear
 Vpd PD_SOURCE 0 0
 Rpd PD_SOURCE PD 1k
 Vfc FC_SOURCE 0 0
 Rfc FC_SOURCE FC 1k
+Vready_seq READY_SEQ_SOURCE 0 0
+Rready_seq READY_SEQ_SOURCE READY_SEQ 1k
+Cready READY 0 20f
 Cpds PDS 0 5f
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
 
 * 50 ohm ports
 V1 RFIN 0 dc 0 ac 1 portnum 1 z0 50

@@ -24,8 +24,8 @@ Rrst RST_SOURCE RST_N 1k
 Vpd PD_SOURCE 0 {vdd}
 Rpd PD_SOURCE PD 1k
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
-Xseq CLK RST_N PDS FC READY VDD 0 sielo_seq_cells
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
+Xseq CLK RST_N PDS FC READY_SEQ VDD 0 sielo_seq_cells
 Cready READY 0 20f
 
 .control

@@ -8,14 +8,17 @@ Sielo active power and body bias from a transient
 Vdd VDD 0 {vdd}
 Xref IBIAS bench_reference
 
-* PD and FC held low, PDS loaded by the sequencer clear
+* PD, FC and READY_SEQ held low, PDS loaded by the sequencer clear
 Vpd PD_SOURCE 0 0
 Rpd PD_SOURCE PD 1k
 Vfc FC_SOURCE 0 0
 Rfc FC_SOURCE FC 1k
+Vready_seq READY_SEQ_SOURCE 0 0
+Rready_seq READY_SEQ_SOURCE READY_SEQ 1k
+Cready READY 0 20f
 Cpds PDS 0 5f
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
 
 * 50 ohm source and load
 Rsource RFIN 0 50

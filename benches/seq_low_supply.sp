@@ -32,7 +32,7 @@ Rrst RST_SOURCE RST_N 1k
 Vprobe PROBE_SOURCE 0 pwl(0 {vdd} 10n {vdd} 10.03n 0)
 Vprobe_pulse PROBE_TEST PROBE_SOURCE pulse(0 {vdd} 50n 30p 30p {trip_width - 30p} 1)
 Rprobe PROBE_TEST PROBE_PD 1k
-Xprobe PROBE_PD 0 PROBE_PDS PROBE_PDS_B PROBE_FAST PROBE_FAST_B VDD 0 ctrl_buf
+Xprobe PROBE_PD 0 PROBE_PDS PROBE_PDS_B PROBE_FAST PROBE_FAST_B 0 PROBE_READY VDD 0 ctrl_buf
 Cprobe1 PROBE_PDS 0 30f
 Cprobe2 PROBE_PDS_B 0 30f
 
@@ -45,8 +45,8 @@ Vrelease PD_SOURCE PD_PULSE pulse({vdd} 0 1 30p 30p 1 2)
 Vpulse PD_PULSE 0 pulse(0 {vdd} 1 30p 30p {trip_width - 30p} 2)
 Rpd PD_SOURCE PD 1k
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
-Xseq CLK RST_N PDS FC READY VDD 0 sielo_seq_cells
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
+Xseq CLK RST_N PDS FC READY_SEQ VDD 0 sielo_seq_cells
 Cready READY 0 20f
 
 .control

@@ -29,7 +29,7 @@ Rrst RST_SOURCE RST_N 1k
 * delay charges STRETCH at 0.1 V per ns, so each release below can be placed by its PDS fall.
 Vprobe PROBE_SOURCE 0 pwl(0 0 1n 0 1.1n {vdd} 6n {vdd} 6.1n 0)
 Rprobe PROBE_SOURCE PROBE_PD 1k
-Xprobe PROBE_PD 0 PROBE_PDS PROBE_PDS_B PROBE_FAST PROBE_FAST_B VDD 0 ctrl_buf
+Xprobe PROBE_PD 0 PROBE_PDS PROBE_PDS_B PROBE_FAST PROBE_FAST_B 0 PROBE_READY VDD 0 ctrl_buf
 Cprobe1 PROBE_PDS 0 30f
 Cprobe2 PROBE_PDS_B 0 30f
 Bcapture 0 STRETCH i = 1m * (v(PROBE_PD) < {vdd/2} ? 1 : 0) * (v(PROBE_PDS) > {vdd/2} ? 1 : 0)
@@ -44,8 +44,8 @@ Bpd PD_SOURCE 0 v = {vdd} * (ramp_up(150n) - ramp_up({edge1} - 2n - v(STRETCH) *
 + + ramp_up(560n) - ramp_up({edge2} + 2n - v(STRETCH) * 10n))
 Rpd PD_SOURCE PD 1k
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
-Xseq CLK RST_N PDS FC READY VDD 0 sielo_seq_dcosim
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
+Xseq CLK RST_N PDS FC READY_SEQ VDD 0 sielo_seq_dcosim
 Cready READY 0 20f
 
 .control

@@ -3,8 +3,8 @@
 .param q_coil=8 f_coil=4e9
 .param l_s1=4n l_d1=4.8n l_d2=4.4n l_p=1.5n
 
-.subckt sielo_top RFIN OUT IBIAS PD FC PDS VDD VSS
-Xcore RFIN OUT XS XD1 XD2 XG5 VB IBIAS PD FC PDS VDD VSS sielo_core
+.subckt sielo_top RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD VSS
+Xcore RFIN OUT XS XD1 XD2 XG5 VB IBIAS PD FC PDS READY_SEQ READY VDD VSS sielo_core
 
 * Ls1, source coil
 Ls1 XS LS1_R {l_s1}

@@ -4,8 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {ctrl_buf: PD stretcher and switch drivers. A latch set through the PD filter decides, then empties C1, and C1 recharging
-through R1 holds PDS for 6 to 17 ns over the corners. FAST and FAST_B buffer FC. Static current under 1 uA from 1.08 to 1.32 V.} -500 -300 0 0 0.35 0.35 {}
+T {ctrl_buf: PD stretcher, switch drivers and READY's gate. A latch set through the PD filter decides and raises PDS at once. A short
+pulse at the trip empties C1, and C1 recharging through R1 holds PDS for at least 5 ns from the trip, while a long PD is released
+after gate delays. READY follows READY_SEQ only while PDS is low. Static current under 1 uA from 1.08 to 1.32 V.} -500 -300 0 0 0.35 0.35 {}
 N -500 -120 1500 -120 {lab=VDD}
 N -500 120 1500 120 {lab=VSS}
 N -500 280 1500 280 {lab=VDD}
@@ -38,10 +39,10 @@ N 420 0 420 30 {lab=fire}
 N 380 -60 380 0 {lab=fire_b}
 N 380 0 380 60 {lab=fire_b}
 N 420 90 420 120 {lab=VSS}
-N 420 0 580 0 {lab=fire}
+N 420 0 500 0 {lab=fire}
 N 620 -120 620 -90 {lab=VDD}
-N 580 -60 580 0 {lab=fire}
-N 580 0 580 60 {lab=fire}
+N 580 -60 580 0 {lab=discharge}
+N 580 0 580 60 {lab=discharge}
 N 620 90 620 120 {lab=VSS}
 N 620 -30 700 -30 {lab=charge}
 N 620 30 700 30 {lab=delay}
@@ -57,7 +58,6 @@ N 880 -60 880 0 {lab=delay}
 N 880 0 880 60 {lab=delay}
 N 920 90 920 120 {lab=VSS}
 N 920 0 1080 0 {lab=sense}
-N 1120 -120 1120 -90 {lab=VDD}
 N 1120 -30 1120 0 {lab=stretch_b}
 N 1120 0 1120 30 {lab=stretch_b}
 N 1080 -60 1080 0 {lab=sense}
@@ -135,12 +135,51 @@ N 380 740 380 800 {lab=window2}
 N 380 800 380 860 {lab=window2}
 N 420 890 420 920 {lab=VSS}
 N 420 800 500 800 {lab=done_b}
+N -500 1120 1500 1120 {lab=VDD}
+N -500 1520 1500 1520 {lab=VSS}
+N 20 1120 20 1150 {lab=VDD}
+N 20 1210 20 1340 {lab=ready_seq_b}
+N 20 1340 20 1430 {lab=ready_seq_b}
+N 20 1490 20 1520 {lab=VSS}
+N -500 1320 -20 1320 {lab=READY_SEQ}
+N -20 1180 -20 1320 {lab=READY_SEQ}
+N -20 1320 -20 1460 {lab=READY_SEQ}
+N 20 1340 360 1340 {lab=ready_seq_b}
+N 360 1340 380 1340 {lab=ready_seq_b}
+N 360 1340 360 1460 {lab=ready_seq_b}
+N 360 1460 380 1460 {lab=ready_seq_b}
+N 420 1120 420 1150 {lab=VDD}
+N 420 1210 420 1230 {lab=ready_stack1}
+N 420 1290 420 1310 {lab=ready_stack2}
+N 420 1370 420 1400 {lab=READY}
+N 420 1400 420 1430 {lab=READY}
+N 420 1400 580 1400 {lab=READY}
+N 580 1400 740 1400 {lab=READY}
+N 580 1400 580 1430 {lab=READY}
+N 740 1400 740 1430 {lab=READY}
+N 740 1400 900 1400 {lab=READY}
+N 420 1490 420 1520 {lab=VSS}
+N 580 1490 580 1520 {lab=VSS}
+N 740 1490 740 1520 {lab=VSS}
+N 1020 1120 1020 1150 {lab=VDD}
+N 1020 1210 1020 1230 {lab=discharge_stack}
+N 1020 1290 1020 1400 {lab=discharge}
+N 1020 1400 1020 1430 {lab=discharge}
+N 1020 1400 1180 1400 {lab=discharge}
+N 1180 1400 1180 1430 {lab=discharge}
+N 1180 1400 1300 1400 {lab=discharge}
+N 1020 1490 1020 1520 {lab=VSS}
+N 1180 1490 1180 1520 {lab=VSS}
+N 1420 1120 1420 1150 {lab=VDD}
+N 1420 1490 1420 1520 {lab=VSS}
 C {devices/ipin.sym} -500 -30 0 0 {name=p1 lab=PD}
 C {devices/ipin.sym} -500 400 0 0 {name=p2 lab=FC}
 C {devices/opin.sym} 1500 0 0 0 {name=p3 lab=PDS}
 C {devices/opin.sym} 1500 400 0 0 {name=p4 lab=PDS_B}
 C {devices/opin.sym} 300 400 0 0 {name=p5 lab=FAST}
 C {devices/opin.sym} 720 400 0 0 {name=p6 lab=FAST_B}
+C {devices/ipin.sym} -500 1320 0 0 {name=p11 lab=READY_SEQ}
+C {devices/opin.sym} 900 1400 0 0 {name=p12 lab=READY}
 C {devices/iopin.sym} -500 -120 0 1 {name=p7 lab=VDD}
 C {devices/iopin.sym} -500 120 0 1 {name=p8 lab=VSS}
 C {devices/lab_pin.sym} -500 280 0 0 {name=l1 lab=VDD}
@@ -167,17 +206,18 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 60 0 0 {name=M12 L=0.15 W=0.84 nf=1 ad=0.2436
 C {devices/lab_pin.sym} 220 60 0 1 {name=l11 lab=VSS}
 T {light load on the latch,
 PMOS off at power-down so L=0.18} 160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M15 L=0.18 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -60 0 0 {name=M15 L=0.18 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -60 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M14 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 60 0 0 {name=M14 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 60 0 1 {name=l13 lab=VSS}
-T {buffers the latch and drives M22, M23 and the window} 340 140 0 0 0.2 0.2 {}
+T {buffers the latch, drives the window,
+the stretch_b NOR and READY's gate} 340 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=M23 L=0.18 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -60 0 1 {name=l14 lab=VDD}
 T {small beside R1, L=0.18 for low leakage at power-down} 560 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 60 0 0 {name=M22 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 60 0 1 {name=l15 lab=VSS}
-T {empties C1 well within the window at ss} 560 160 0 0 0.2 0.2 {}
+T {empties C1 well within the discharge pulse at ss} 560 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=R1 W=0.35 L=58 mult=1 model=res_high_po spiceprefix=X}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l16 lab=VSS}
 T {about 57 kohm, sets the stretch with C1} 720 -80 0 0 0.2 0.2 {}
@@ -189,11 +229,12 @@ C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=M24 L=0.15 W=3 nf=1 ad=0.87 as=0
 C {devices/lab_pin.sym} 920 60 0 1 {name=l18 lab=VSS}
 T {sense inverter, the ratio keeps
 the release near mid-supply} 860 -240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -60 0 0 {name=M28 L=0.18 W=18 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -60 0 0 {name=M28 L=0.18 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -60 0 1 {name=l19 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 60 0 0 {name=M27 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 60 0 1 {name=l20 lab=VSS}
-T {drives both output stages,
+T {NOR of fire and sense under M43,
+drives both output stages,
 PMOS off at power-down so L=0.18} 1060 -240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -60 0 0 {name=M30 L=0.15 W=52 nf=1 ad=15.08 as=15.08 pd=104.6 ps=104.6 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -60 0 1 {name=l21 lab=VDD}
@@ -316,3 +357,61 @@ C {devices/lab_pin.sym} 500 400 0 1 {name=n_fc_buffered lab=fc_buffered}
 C {devices/lab_pin.sym} 1200 400 0 1 {name=n_stretch lab=stretch}
 C {devices/lab_pin.sym} 100 800 0 1 {name=n_window1 lab=window1}
 C {devices/lab_pin.sym} 300 800 0 1 {name=n_window2 lab=window2}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1180 0 0 {name=M49 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1180 0 1 {name=l81 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1460 0 0 {name=M50 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1460 0 1 {name=l82 lab=VSS}
+T {light READY_SEQ pin load} -60 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1180 0 0 {name=M53 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1180 0 0 {name=l83 lab=sense}
+C {devices/lab_pin.sym} 420 1180 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1260 0 0 {name=M52 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 380 1260 0 0 {name=l85 lab=fire}
+C {devices/lab_pin.sym} 420 1260 0 1 {name=l86 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1340 0 0 {name=M51 L=0.18 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1340 0 1 {name=l87 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1460 0 0 {name=M54 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1460 0 1 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1460 0 0 {name=M55 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 540 1460 0 0 {name=l89 lab=fire}
+C {devices/lab_pin.sym} 580 1460 0 1 {name=l90 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1460 0 0 {name=M56 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 700 1460 0 0 {name=l91 lab=sense}
+C {devices/lab_pin.sym} 740 1460 0 1 {name=l92 lab=VSS}
+T {READY's gate, a NOR of ready_seq_b, fire and sense. It takes fire,
+one stage ahead of PDS, so READY falls before PDS moves. M51 is off
+at power-down so L=0.18, and READY rises slowly through the stack} 240 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1180 0 0 {name=M45 L=0.18 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1180 0 0 {name=l93 lab=window2}
+C {devices/lab_pin.sym} 1020 1180 0 1 {name=l94 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 1260 0 0 {name=M46 L=0.18 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1260 0 0 {name=l95 lab=fire_b}
+C {devices/lab_pin.sym} 1020 1260 0 1 {name=l96 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1460 0 0 {name=M47 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 980 1460 0 0 {name=l97 lab=fire_b}
+C {devices/lab_pin.sym} 1020 1460 0 1 {name=l98 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 1460 0 0 {name=M48 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 1460 0 0 {name=l99 lab=window2}
+C {devices/lab_pin.sym} 1180 1460 0 1 {name=l100 lab=VSS}
+C {devices/lab_pin.sym} 1300 1400 0 1 {name=l101 lab=discharge}
+T {discharge pulse, fire high and window2 not yet,
+so C1 starts its recharge at the trip} 900 1560 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1180 0 0 {name=M43 L=0.18 W=30 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1180 0 0 {name=l102 lab=fire}
+C {devices/lab_pin.sym} 1420 1180 0 1 {name=l103 lab=VDD}
+C {devices/lab_pin.sym} 1420 1210 0 1 {name=l104 lab=stretch_supply}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1460 0 0 {name=M44 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1380 1460 0 0 {name=l105 lab=fire}
+C {devices/lab_pin.sym} 1420 1460 0 1 {name=l106 lab=VSS}
+C {devices/lab_pin.sym} 1420 1430 0 1 {name=l107 lab=stretch_b}
+T {stretch_b NOR with M28 and M27, so a long PD
+releases PDS as soon as fire falls, off at power-down} 1300 1560 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1120 -90 0 1 {name=l108 lab=stretch_supply}
+C {devices/lab_pin.sym} -500 1120 0 0 {name=l109 lab=VDD}
+C {devices/lab_pin.sym} -500 1520 0 0 {name=l110 lab=VSS}
+T {READY gate, C1 discharge pulse and the stretch_b NOR, joined by name} 640 1040 0 0 0.3 0.3 {}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l111 lab=discharge}
+C {devices/lab_pin.sym} 360 1340 0 1 {name=n_ready_seq_b lab=ready_seq_b}
+C {devices/lab_pin.sym} 420 1210 0 1 {name=n_ready_stack1 lab=ready_stack1}
+C {devices/lab_pin.sym} 420 1290 0 1 {name=n_ready_stack2 lab=ready_stack2}
+C {devices/lab_pin.sym} 1020 1210 0 1 {name=n_discharge_stack lab=discharge_stack}

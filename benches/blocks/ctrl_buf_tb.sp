@@ -12,7 +12,7 @@ Vpd_start pd_source pd_test pwl(0 {vdd} 2n {vdd} 2.03n 0)
 Vpd pd_test 0 pulse(0 0 40n 30p 30p 1n 1)
 Rpd pd_source pd 1k
 
-Xdut pd fc pds pds_b fast fast_b vdd 0 ctrl_buf
+Xdut pd fc pds pds_b fast fast_b 0 ready vdd 0 ctrl_buf
 
 * next-stage loads
 Cpds pds 0 150f

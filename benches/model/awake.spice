@@ -14,7 +14,7 @@ Rfc FC_SOURCE FC 1k
 Cpds PDS 0 5f
 
 Xbias IBIAS VG1 VG1R VG2 VG3 VG4 VG6 PDS PDS_B FAST FAST_B VDD 0 bias_bank
-Xctrl PD FC PDS PDS_B FAST FAST_B VDD 0 ctrl_buf
+Xctrl PD FC PDS PDS_B FAST FAST_B 0 READY VDD 0 ctrl_buf
 
 * Straps of the bias and control lines, as spice/sielo_core.spice estimates them. Every block bench
 * holds all of these lines, because every block takes its bias from its own copy of the bank.
