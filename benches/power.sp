@@ -35,6 +35,7 @@ let power_mw = -idd_avg * vdd_avg * 1000
 let vbs_v = vbs_avg
 let vs_mv = vs_avg * 1000
 let ixs_ma = ixs_avg * 1000
-print power_mw vbs_v vs_mv ixs_ma
+let vdd_v = vdd_avg
+print power_mw vbs_v vs_mv ixs_ma vdd_v
 .endc
 .end
