@@ -62,10 +62,15 @@ core: $(CORE_LAYOUT) $(CORE_NETLIST)
 	signoff run signoff/sielo_core.toml
 
 # Datasheet curves and results table, from the folder of the last `signoff run signoff/sielo.toml`
-# and the schematic runs that `make schematic` keeps
+# and the schematic runs that `make schematic` keeps, then active power at every corner of that run
+# and at tt with VDD at 1.32 V. The power row is judged at 1.32 V too in that run, where it is missed,
+# so signoff's exit status is ignored there; the table's reader fails on any run that printed no figure.
 datasheet:
 	python3 -m sielo.datasheet plots build/signoff/sielo doc
 	python3 -m sielo.datasheet table build/signoff/sielo doc/datasheet_results.rst --schematic build/schematic/*.csv
+	rm -rf build/power_high_supply
+	-signoff sim $(CONFIG) power --corner tt --at vdd=1.32 --at temp=0,27 --out $(CURDIR)/build/power_high_supply
+	python3 -m sielo.datasheet power build/signoff/sielo doc/datasheet_power.rst --supply build/power_high_supply
 
 # Picture of the core for the documentation
 layout-plot: doc/sielo_core_layout.png
@@ -144,10 +149,12 @@ check: all
 model: all
 	signoff sim $(CONFIG) model
 
-# Two tones through the whole circuit at tt, then the model's intercept at tt beside it
+# Two tones 100 MHz apart through the whole circuit at tt and ss_cold, the model's intercept at tt
+# beside them, then two tones 10 MHz apart at ss_cold, where the intercept is lowest
 iip3: all
-	signoff sim $(CONFIG) iip3 --corner tt
+	signoff sim $(CONFIG) iip3 --corner tt,ss_cold
 	signoff sim $(CONFIG) model --corner tt
+	signoff sim $(CONFIG) iip3_close --corner ss_cold
 
 # Sequencer: the self-checking Icarus bench and the reset test, then the flow's violations and slack
 seq: $(FLOW_RESULT)

@@ -150,6 +150,24 @@ leaves out their junction leakage. The stretch rows gate nothing. The S11 stretc
 ff_cold, and the intercept stretch row is missed at every corner. The section "Attempts on the
 intercept" of the model's document gives the reasons and three attempts.
 
+Active power
+------------
+
+The specification limits active power at tt alone, so the results table judges it there. The table
+below gives it at every corner and at tt with VDD at 1.32 V, from the power bench
+(``benches/power.sp``), which averages the supply current from 200 to 300 ns with PD low and leaves
+out the bench reference current. Power rises with the supply and the fast process. It reaches
+17.8 mW at ff_hot, and 17.0 mW at tt with VDD at 1.32 V, where the limit of 16 mW at tt does not
+apply.
+
+.. include:: datasheet_power.rst
+
+``make datasheet`` writes this table. It takes the five corners from the power bench of the run of
+``signoff run signoff/sielo.toml`` and runs ``signoff sim signoff/sielo.toml power --corner tt --at
+vdd=1.32 --at temp=0,27`` for the last two rows. The figures shown here were written from
+``signoff sim signoff/sielo.toml power``, which runs the same deck at the same five corners, and its
+14.8 mW at tt is the figure of the CI run.
+
 Power-down and wake-up
 ----------------------
 
@@ -239,7 +257,7 @@ the equations and three attempts on the intercept.
      - Model S21
      - Transistor S21
      - Model NF
-     - Model IIP3
+     - Model IIP3, tones 100 MHz apart
    * - tt
      - 25.71 dB
      - 25.72 dB
@@ -267,9 +285,15 @@ the equations and three attempts on the intercept.
      - -16.9 dBm
 
 The noise figures of this table come from ngspice's ``sp`` noise analysis at 4 GHz, which leaves out
-flicker noise. The nf row is judged on the ``.noise`` bench over the band. One two-tone transient of
-the whole extracted circuit at tt (``make iip3``) gives -19.9 dBm at -45 dBm a tone, against the
-model's -19.9 dBm.
+flicker noise. The nf row is judged on the ``.noise`` bench over the band.
+
+Every intercept in this datasheet comes from two tones 100 MHz apart, at 3.95 and 4.05 GHz, unless
+it says otherwise. Two-tone transients of the whole extracted circuit at -45 dBm a tone (``make
+iip3``, bench iip3) give -19.9 dBm at tt and -23.2 dBm at ss_cold, against the model's -19.9 and
+-23.3 dBm. With the tones 10 MHz apart, at 3.995 and 4.005 GHz, the whole circuit gives -23.2 dBm at
+ss_cold (``make iip3``, bench iip3_close), so the intercept does not depend on the spacing between
+10 and 100 MHz. The section "Tone spacing" of the model's document gives the runs, and the lower
+figure that a fit window taking in the bias nodes' settling gives.
 
 Curves
 ------

@@ -117,7 +117,7 @@ Results
      - Error
      - Model NF
      - Transistor NF
-     - Model IIP3
+     - Model IIP3, tones 100 MHz apart
    * - tt
      - 25.706 dB
      - 25.715 dB
@@ -158,13 +158,14 @@ Over the band from 3.2 to 4.7 GHz the model's S21 stays within 0.034 dB of the t
 corner (``s21_band_err_db``). Each run also writes ``model.csv`` in its folder, with the model's and
 the transistors' S21 and NF over the band.
 
-The two-tone bench of the whole circuit, ``make iip3``, checks the model's intercept at tt. It runs
-``signoff sim signoff/sielo.toml iip3 --corner tt``, the model's tone frequencies through the whole
-extracted circuit from 50 ohm, at -45 and then -40 dBm a tone. We run it through signoff rather than
-as a plain deck, so that it simulates the same extracted leaves and corner header as the model. It
-is a bench without a row, so CI does not run it.
+The two-tone bench of the whole circuit, bench iip3 in ``make iip3``, checks the model's intercept.
+It puts the model's tones, 100 MHz apart at 3.95 and 4.05 GHz, through the whole extracted circuit
+from 50 ohm, at -45 and then -40 dBm a tone, at tt and ss_cold. We run it through signoff rather
+than as a plain deck, so that it simulates the same extracted leaves and corner header as the
+model. It is a bench without a row, so CI does not run it. ``make iip3`` also runs bench iip3_close
+at ss_cold, with the tones 10 MHz apart (see "Tone spacing" below).
 
-.. list-table:: Input intercept at tt
+.. list-table:: Input intercept at tt, tones 100 MHz apart
    :header-rows: 1
 
    * - Source
@@ -182,6 +183,83 @@ is a bench without a row, so CI does not run it.
 
 Between the two levels the products rise 3.15 dB per dB and the tones 0.97 dB per dB, so the lower
 level sits in the third-order range.
+
+Tone spacing
+------------
+
+Every intercept above comes from two tones 100 MHz apart. A close-tone run outside CI, with the tones
+10 MHz apart, had read -25.6 dBm at ss_cold with the products rising 2.3 to 2.8 dB per dB, which
+suggested a memory in the bias nodes whose time constants are near 10 ns. The bench iip3_close
+(``benches/iip3_close.sp``) checks this. It puts two tones spacing apart about 4 GHz through the
+whole extracted circuit, at -45 and then -40 dBm a tone, and fits them and their products from 50
+to 250 ns. That window holds whole periods of every tone, product and empty bin at spacings of 10,
+30 and 100 MHz, and it starts well after the bias nodes have settled. The transient's maximum step
+is 8 ps, twice that of bench iip3, to keep a run near 4 minutes of CPU. At 100 MHz spacing the
+coarser step moves the tone gain by 0.06 dB and the intercept by 0.05 dB from bench iip3, which
+fits with the 4 ps step.
+
+.. list-table:: Whole circuit at ss_cold against tone spacing
+   :header-rows: 1
+
+   * - Spacing
+     - Tones
+     - IIP3, -45 dBm a tone
+     - IIP3, -40 dBm a tone
+     - Products' slope
+     - Tone gain
+     - Run
+   * - 100 MHz
+     - 3.95 and 4.05 GHz
+     - -23.2 dBm (-23.17)
+     - -23.6 dBm
+     - 3.10
+     - 24.66 dB
+     - ``make iip3``, bench iip3 at ss_cold
+   * - 100 MHz
+     - 3.95 and 4.05 GHz
+     - -23.2 dBm (-23.22)
+     - -23.6 dBm
+     - 3.08
+     - 24.60 dB
+     - bench iip3_close at ss_cold, ``--at spacing=100e6``
+   * - 30 MHz
+     - 3.985 and 4.015 GHz
+     - -23.3 dBm (-23.25)
+     - -23.7 dBm
+     - 3.09
+     - 24.62 dB
+     - bench iip3_close at ss_cold, ``--at spacing=30e6``
+   * - 10 MHz
+     - 3.995 and 4.005 GHz
+     - -23.2 dBm (-23.23)
+     - -23.7 dBm
+     - 3.10
+     - 24.62 dB
+     - ``make iip3``, bench iip3_close at ss_cold
+
+The model gives -23.3 dBm at ss_cold (``make model``, from the results above, not rerun for this
+section). Once the bias has settled, the intercept does not depend on the spacing from 10 to
+100 MHz within 0.1 dB, and the products keep their slope of 3.
+
+The low figure comes from the fit window. We refitted the traces of the same three iip3_close runs
+over 0 to 200 ns, from the moment the tones start, with ``python3 -m sielo.report iip3 FOLDER
+--tone-dbm -45 -40 --spacing S --window 0 200e-9 --points-per-period 30 --floor-margin 5``. That
+gives -25.1 and -24.2 dBm at the two levels and a slope of 2.6 at every spacing (-25.10, -25.16
+and -25.13 dBm at 10, 30 and 100 MHz). While the bias nodes settle, the tones' envelope drifts and
+spreads into the product bins, so the products read high and rise less than 3 dB per dB. The
+products then stand only 7 to 8 dB above the empty bins, and the report refuses the window unless
+the margin is lowered, as it asks for 15 dB. A window from 20 ns already gives -23.35 dBm at 10 MHz
+with a margin of 25 dB. The deck and window of the run outside CI are not in the project, so we
+could not check that its window took in the settling, but its figure and its slope are what such a
+window gives here.
+
+One run held the bias lines still: bench iip3_close at ss_cold with ``--at bypass=100e-12``, which
+adds 100 pF from VB, VG1, VG2, VG4 and VG6 to VSS. It reads -24.7 dBm with a slope of 2.97, but the
+tone gain also rises by 1.7 dB to 26.3 dB, because the extra capacitance makes a better RF ground of
+the gate lines than their own 0.8 pF. The output intercept stays within 0.2 dB (+1.6 against
++1.4 dBm), so this run cannot separate a memory of the bias lines from that change of gain. We ran
+no other corner at 10 MHz spacing, no spacing below 10 MHz and no bias node alone with a larger
+bypass.
 
 The stretch row asks for -10 dBm, and the model misses it at every corner. The table gives each
 block's own intercept at its input and its share of 1/IIP3 at 4 GHz. The follower and the gain stage

@@ -14,7 +14,7 @@ import numpy as np
 
 from sielo.noise import BOLTZMANN, T0
 from sielo.rf import check_cover, db10, db20
-from sielo.tone import read_transient, tone_amplitudes
+from sielo.tone import MIN_POINTS_PER_PERIOD, read_transient, tone_amplitudes
 from sielo.touchstone import SPARAM_ORDER, DataError, read_complex_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,11 +27,23 @@ CENTER = 4.0e9
 # window holds whole periods of all of them, and 3.9, 4.0 and 4.1 GHz are empty bins that show the
 # floor. The window starts at 20 ns because the gate bias of M3 behind C1 and Rg3 takes some 10 ns to
 # settle after the tones start, and the drift lifts the floor until it has.
-TONES = (3.95e9, 4.05e9)
-PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
-EMPTY_BINS = (3.90e9, 4.00e9, 4.10e9)
+TONE_SPACING = 100e6
 TONE_WINDOW = (20e-9, 40e-9)
 TONE_STEP = 4e-12
+
+
+def tone_bins(spacing, centre=CENTER):
+    """Two tones `spacing` apart about the centre, their third-order products, and the empty bins
+    half a spacing outside each tone and between them."""
+    if spacing <= 0:
+        raise ValueError(f"tone spacing must be positive, not {spacing}")
+    tones = (centre - spacing / 2, centre + spacing / 2)
+    products = (2 * tones[0] - tones[1], 2 * tones[1] - tones[0])
+    empty = (tones[0] - spacing / 2, centre, tones[1] + spacing / 2)
+    return tones, products, empty
+
+
+TONES, PRODUCTS, EMPTY_BINS = tone_bins(TONE_SPACING)
 
 # Third-order figures are only read where the products stand well clear of the floor and well
 # below the tones. What is left of the bias drift in the window spreads from each tone into its
@@ -326,19 +338,21 @@ class Tones:
         return intercept_dbm(self.tone_dbm, self.fundamentals, self.products)
 
 
-def read_tones(path, node, tone_dbm, bound=False):
+def read_tones(path, node, tone_dbm, bound=False, spacing=TONE_SPACING, window=TONE_WINDOW,
+               points_per_period=MIN_POINTS_PER_PERIOD, floor_margin_db=FLOOR_MARGIN_DB):
     """Tones and products of a two-tone run, with the products checked against the floor.
 
     A product that the floor hides fails, unless bound is set. Then it is taken at the floor plus the
     margin, which can only understate the intercept, and the result says that it is a bound.
     """
     time, value = read_transient(path, f"v({node})")
-    amplitudes = tone_amplitudes(time, value, TONES + PRODUCTS + EMPTY_BINS, *TONE_WINDOW)
+    tones, products, empty = tone_bins(spacing)
+    amplitudes = tone_amplitudes(time, value, tones + products + empty, *window, points_per_period=points_per_period)
     tones = Tones(tone_dbm, amplitudes[:2], amplitudes[2:4], float(np.max(amplitudes[4:])))
-    lowest = tones.floor * 10 ** (FLOOR_MARGIN_DB / 20)
+    lowest = tones.floor * 10 ** (floor_margin_db / 20)
     if np.min(tones.products) < lowest:
         if not bound:
-            raise DataError(f"{path}: the products stand less than {FLOOR_MARGIN_DB:g} dB above the floor; raise the tones")
+            raise DataError(f"{path}: the products stand less than {floor_margin_db:g} dB above the floor; raise the tones")
         tones.products = np.maximum(tones.products, lowest)
         tones.bounded = True
     if tones.product_dbc > MAX_PRODUCT_DBC:

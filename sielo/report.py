@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from sielo.model import read_tones, tone_emf
+from sielo.model import FLOOR_MARGIN_DB, TONE_SPACING, TONE_WINDOW, read_tones, tone_emf
 from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
-from sielo.tone import read_transient
+from sielo.tone import MIN_POINTS_PER_PERIOD, read_transient
 from sielo.touchstone import DataError, read_s2p, write_s2p
 from sielo.wake import (check_phases, glitch_figures, half_supply, low_supply_figures, release_phases,
                         wake_figures)
@@ -73,13 +73,15 @@ def glitch_figures_of(folder, final_window, runt=False):
     return glitch_figures(time, out, ready, pd, final_window, runt=runt)
 
 
-def iip3_figures(folder, tone_dbm):
+def iip3_figures(folder, tone_dbm, spacing=TONE_SPACING, window=TONE_WINDOW, points_per_period=MIN_POINTS_PER_PERIOD,
+                 floor_margin_db=FLOOR_MARGIN_DB):
     # The deck runs the lower level into iip3_low.data and the higher into iip3_high.data.
     low_dbm, high_dbm = tone_dbm
     if high_dbm <= low_dbm:
         raise DataError(f"--tone-dbm {low_dbm:g} {high_dbm:g}: the second level must be the higher")
-    low = read_tones(Path(folder) / "iip3_low.data", "out", low_dbm)
-    high = read_tones(Path(folder) / "iip3_high.data", "out", high_dbm)
+    fit = {"spacing": spacing, "window": window, "points_per_period": points_per_period, "floor_margin_db": floor_margin_db}
+    low = read_tones(Path(folder) / "iip3_low.data", "out", low_dbm, **fit)
+    high = read_tones(Path(folder) / "iip3_high.data", "out", high_dbm, **fit)
     step = high_dbm - low_dbm
     return [
         ("iip3_dbm", low.intercept_dbm),
@@ -131,6 +133,14 @@ def main(argv=None):
                         help="glitch: a second PD pulse, at the stretcher's trip width, follows the rerun")
     parser.add_argument("--tone-dbm", type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="iip3: available power of each tone in the deck's two runs, in dBm")
+    parser.add_argument("--spacing", type=float, default=TONE_SPACING,
+                        help=f"iip3: tone spacing about 4 GHz in Hz (default {TONE_SPACING:g})")
+    parser.add_argument("--window", type=float, nargs=2, metavar=("START", "STOP"), default=TONE_WINDOW,
+                        help="iip3: the fit window in seconds (default %(default)s)")
+    parser.add_argument("--points-per-period", type=float, default=MIN_POINTS_PER_PERIOD,
+                        help="iip3: fewest trace points per period of the highest tone (default %(default)s)")
+    parser.add_argument("--floor-margin", type=float, default=FLOOR_MARGIN_DB,
+                        help="iip3: how far the products must stand above the empty bins, in dB (default %(default)s)")
     arguments = parser.parse_args(argv)
 
     if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
@@ -151,7 +161,8 @@ def main(argv=None):
         elif arguments.bench == "mc":
             figures = mc_figures(arguments.folder, arguments.s21_min, arguments.s11_max)
         elif arguments.bench == "iip3":
-            figures = iip3_figures(arguments.folder, arguments.tone_dbm)
+            figures = iip3_figures(arguments.folder, arguments.tone_dbm, arguments.spacing, tuple(arguments.window),
+                                   arguments.points_per_period, arguments.floor_margin)
         elif arguments.bench == "wake":
             figures = wake_figures_of(arguments.folder, arguments.final_window)
         elif arguments.bench == "glitch":

@@ -43,16 +43,16 @@ def _checked_trace(time, value):
     return time, value
 
 
-def _uniform_samples(time, value, t_start, t_stop, shortest_period, points):
+def _uniform_samples(time, value, t_start, t_stop, shortest_period, points, points_per_period=MIN_POINTS_PER_PERIOD):
     """Resample on a uniform grid, since ngspice steps are not uniform, and refuse a trace too coarse
     for the shortest period. The grid has at least `points` points and twice the trace's own."""
     inside = (time > t_start) & (time < t_stop)
     edges = np.concatenate(([t_start], time[inside], [t_stop]))
     largest_step = np.max(np.diff(edges))
-    if largest_step > shortest_period / MIN_POINTS_PER_PERIOD * (1 + 1e-6):
+    if largest_step > shortest_period / points_per_period * (1 + 1e-6):
         raise DataError(
-            f"largest time step {largest_step:.4g} s in the fit window exceeds period/{MIN_POINTS_PER_PERIOD} "
-            f"({shortest_period / MIN_POINTS_PER_PERIOD:.4g} s); lower the transient's maximum step"
+            f"largest time step {largest_step:.4g} s in the fit window exceeds period/{points_per_period:g} "
+            f"({shortest_period / points_per_period:.4g} s); lower the transient's maximum step"
         )
     points = max(points, 2 * np.count_nonzero(inside))
     grid = t_start + (np.arange(points) + 0.5) * ((t_stop - t_start) / points)
@@ -111,11 +111,13 @@ def transducer_gain_db(v_out_amplitude, v_emf_amplitude):
     return 20.0 * math.log10(2.0 * v_out_amplitude / v_emf_amplitude)
 
 
-def tone_amplitudes(time, value, frequencies, t_start, t_stop):
+def tone_amplitudes(time, value, frequencies, t_start, t_stop, points_per_period=MIN_POINTS_PER_PERIOD):
     """Fit an offset and one cosine at each frequency over [t_start, t_stop] and return the amplitudes.
 
     The window must hold whole periods of every fitted frequency. Tones that are left out of the fit
     then fall orthogonal to it as long as they sit on the same grid, as the products of two tones do.
+    A coarser trace than MIN_POINTS_PER_PERIOD can be allowed with points_per_period, where every
+    fitted amplitude shrinks alike and only their ratios are used.
     """
     time, value = _checked_trace(time, value)
     frequencies = np.asarray(frequencies, dtype=float)
@@ -132,7 +134,7 @@ def tone_amplitudes(time, value, frequencies, t_start, t_stop):
 
     shortest = 1.0 / np.max(frequencies)
     points = int(math.ceil(span / shortest)) * MIN_POINTS_PER_PERIOD * 4
-    grid, samples = _uniform_samples(time, value, t_start, t_stop, shortest, points)
+    grid, samples = _uniform_samples(time, value, t_start, t_stop, shortest, points, points_per_period)
 
     phases = 2 * np.pi * np.outer(grid, frequencies)
     basis = np.column_stack([np.ones_like(grid), np.cos(phases), np.sin(phases)])

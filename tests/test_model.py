@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from sielo.model import (
-    PRODUCTS, TONES, Z0, abcd_to_s, available_gain, cascade, cascade_correlation, cascade_intercept,
+    EMPTY_BINS, PRODUCTS, TONES, Z0, abcd_to_s, available_gain, cascade, cascade_correlation, cascade_intercept,
     chain_correlation, input_impedance, intercept_dbm, noise_factor, noise_parameters, output_impedance,
-    read_tones, read_two_port, reflection, s_to_abcd, series_elements, shunt_elements,
+    read_tones, read_two_port, reflection, s_to_abcd, series_elements, shunt_elements, tone_bins,
 )
 from sielo.noise import BOLTZMANN, T0
 from sielo.rf import db10, db20
@@ -170,10 +170,10 @@ def test_cascade_intercept():
         cascade_intercept([0.0, 0.0], [10.0, 5.0])
 
 
-def cubic_two_tones(amplitude, linear=4.0, cubic=-0.8, stop=26e-9, points=42000, seed=3):
+def cubic_two_tones(amplitude, linear=4.0, cubic=-0.8, stop=26e-9, points=42000, seed=3, tones=TONES):
     steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
     time = np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
-    x = amplitude * (np.cos(2 * np.pi * TONES[0] * time) + np.cos(2 * np.pi * TONES[1] * time + 0.4))
+    x = amplitude * (np.cos(2 * np.pi * tones[0] * time) + np.cos(2 * np.pi * tones[1] * time + 0.4))
     return time, linear * x + cubic * x ** 3
 
 
@@ -232,6 +232,7 @@ def test_read_tones_guards_the_third_order_range(tmp_path):
     assert bounded.floor == pytest.approx(1e-5, rel=1e-2)
     assert bounded.products == pytest.approx([1e-5 * 10 ** 0.75] * 2, rel=1e-2)
     assert not tones.bounded
+    assert not read_tones(tmp_path / "floor.data", "out", -50.0, floor_margin_db=-100.0).bounded
 
     with pytest.raises(DataError, match="file not found"):
         read_tones(tmp_path / "missing.data", "out", -30.0)
@@ -309,3 +310,42 @@ def test_whole_circuit_intercept_from_two_levels(tmp_path):
     (tmp_path / "iip3_high.data").unlink()
     with pytest.raises(DataError, match="file not found"):
         iip3_figures(tmp_path, (-45.0, -40.0))
+
+
+def test_tone_bins():
+    assert tone_bins(100e6) == (TONES, PRODUCTS, EMPTY_BINS)
+    assert EMPTY_BINS == pytest.approx((3.90e9, 4.00e9, 4.10e9))
+    tones, products, empty = tone_bins(10e6)
+    assert tones == pytest.approx((3.995e9, 4.005e9))
+    assert products == pytest.approx((3.985e9, 4.015e9))
+    assert empty == pytest.approx((3.990e9, 4.000e9, 4.010e9))
+    with pytest.raises(ValueError):
+        tone_bins(0.0)
+
+
+def test_close_tones_from_a_coarse_trace(tmp_path):
+    from sielo.report import iip3_figures
+
+    # The close-tone bench: 10 MHz apart, fitted from 50 to 250 ns from ngspice's steps of 8 ps
+    low = 0.02
+    high = low * 10 ** 0.25
+    tones = tone_bins(10e6)[0]
+    time = np.arange(31500) * 8e-12
+    for name, amplitude in (("iip3_low.data", low), ("iip3_high.data", high)):
+        x = amplitude * (np.cos(2 * np.pi * tones[0] * time) + np.cos(2 * np.pi * tones[1] * time + 0.4))
+        write_trace(tmp_path / name, time, 4.0 * x - 0.8 * x ** 3)
+    fit = {"spacing": 10e6, "window": (50e-9, 250e-9), "points_per_period": 30}
+    figures = dict(iip3_figures(tmp_path, (-45.0, -40.0), **fit))
+
+    expected = -45 + 10 * math.log10(4 / 3 * 4.0 / 0.8 / low ** 2)
+    assert figures["iip3_dbm"] == pytest.approx(expected, abs=0.05)
+    assert figures["im3_slope"] == pytest.approx(3.0, abs=0.02)
+
+    # The same traces at the default 50 points a period, over a window of no whole beat period, or at
+    # the wrong spacing, where no tone stands in the fitted bins
+    with pytest.raises(DataError, match="time step"):
+        iip3_figures(tmp_path, (-45.0, -40.0), spacing=10e6, window=(50e-9, 250e-9))
+    with pytest.raises(DataError, match="whole number of periods"):
+        iip3_figures(tmp_path, (-45.0, -40.0), **(fit | {"window": (50e-9, 240e-9)}))
+    with pytest.raises(DataError):
+        iip3_figures(tmp_path, (-45.0, -40.0), **(fit | {"spacing": 30e6}))

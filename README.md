@@ -50,7 +50,7 @@ row with its minimum, typical and maximum over the corners, and the main curves.
 | S21, 3.2 to 4.7 GHz | 9 dB or more | 14.4 dB | ss_hot | 12.5 dB | ss_hot |
 | S11, 3.2 to 4.7 GHz | -7 dB or less | -8.54 dB | ff_cold | -8.69 dB | ff_cold |
 | NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot | 5.88 dB | ss_hot |
-| Active power | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
+| Active power, judged at tt | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
 | Powered-down current, sequencer as kit cells | 2 uA or less, ff_hot | 0.88 uA | ff_hot | 0.71 uA | ff_hot |
 | PD release to READY | 250 ns or less | 222.0 ns | ss_cold | 218.1 ns | ss_cold |
 | Level at READY against final | 1 dB or less | 0.12 dB | ss_cold | 0.07 dB | ss_hot |
@@ -63,7 +63,11 @@ row with its minimum, typical and maximum over the corners, and the main curves.
 | Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | | |
 | Routed sequencer: violations, worst setup and hold slack | 0, 0 ns or more | 0, 3.05 ns and 0.32 ns | ss_n40C_1v28, ff_n40C_1v56 | | |
 | S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
-| IIP3 stretch row, from the model | -10 dBm or more | -23.3 dBm, missed | ss_cold | -24.6 dBm, missed | ss_cold |
+| IIP3 stretch row, from the model, tones 100 MHz apart | -10 dBm or more | -23.3 dBm, missed | ss_cold | -24.6 dBm, missed | ss_cold |
+
+Active power is judged at tt alone. Over the corners it runs from 11.1 mW at ss_cold to 17.8 mW at
+ff_hot, and at tt with VDD at 1.32 V it is 17.0 mW (`signoff sim signoff/sielo.toml power`, with
+`--corner tt --at vdd=1.32` for the last). The datasheet's table of active power gives each figure.
 
 The project's own rows hold as well, on the extraction. The body loop's gain margin is 36.0 dB or
 more. A PD pulse either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more. At tt
@@ -125,10 +129,10 @@ is the test command.
 | `make layout-plot` | the picture of the core in `doc/` |
 | `make check` | the test command: pytest, `signoff run` on each configuration in `signoff/`, then the pending list |
 | `make model` | the cascaded two-port model against the transistors at each corner |
-| `make iip3` | two tones through the whole circuit at tt, then the model's intercept at tt |
+| `make iip3` | two tones 100 MHz apart through the whole circuit at tt and ss_cold, the model's intercept at tt, then two tones 10 MHz apart at ss_cold |
 | `make seq` | the sequencer's self-checking Icarus bench and reset test, failing unless both counts are zero, then the routed sequencer's violations, slack and clock loads |
 | `make flow` | the sequencer through the stock OpenROAD flow into `build/flow` |
-| `make datasheet` | the datasheet's curves and results table from the last run of `signoff/sielo.toml` and `make schematic` |
+| `make datasheet` | the datasheet's curves and results table from the last run of `signoff/sielo.toml` and `make schematic`, and its table of active power at every corner and at tt with VDD at 1.32 V |
 
 `.ci/run` installs the Python packages and GNU time where it is missing, builds everything from
 source, runs `make check` and prints the CI time.
