@@ -8,14 +8,17 @@ Sielo two close tones about 4 GHz through the whole circuit
 Vdd VDD 0 {vdd}
 Xref IBIAS bench_reference
 
-* PD and FC held low through their source resistance, PDS loaded by the sequencer clear
+* PD, FC and READY_SEQ held low through their source resistance, PDS loaded by the sequencer clear
 Vpd PD_SOURCE 0 0
 Rpd PD_SOURCE PD 1k
 Vfc FC_SOURCE 0 0
 Rfc FC_SOURCE FC 1k
+Vready_seq READY_SEQ_SOURCE 0 0
+Rready_seq READY_SEQ_SOURCE READY_SEQ 1k
+Cready READY 0 20f
 Cpds PDS 0 5f
 
-Xdut RFIN OUT IBIAS PD FC PDS VDD 0 sielo_top
+Xdut RFIN OUT IBIAS PD FC PDS READY_SEQ READY VDD 0 sielo_top
 
 * Two tones spacing apart about 4 GHz, at -45 dBm each and then 5 dB higher. Every tone, product and
 * empty bin sits on a 5 MHz grid for spacings of 10, 30 and 100 MHz, so the 200 ns fit window holds
