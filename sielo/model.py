@@ -233,12 +233,15 @@ def inline_includes(path, seen=()):
     return lines
 
 
-def run_deck(corner, deck, parameters=None):
-    """Run one deck of benches/model in the corner's folder and return its log."""
-    name = Path(deck).stem
+def run_deck(corner, deck, parameters=None, name=None):
+    """Run one deck in the corner's folder, as name.sp with its log in name.log, and return the log."""
+    name = name or Path(deck).stem
     lines = inline_includes(Path(deck))
     parameter_lines = [f".param {key}={value:.9g}" for key, value in (parameters or {}).items()]
     text = "\n".join([lines[0], corner.header, corner.netlist, *parameter_lines, *lines[1:]]) + "\n"
+    # The d_cosim model names its Icarus image from the project root, which signoff fills in for
+    # plain decks only.
+    text = text.replace("$ROOT", str(ROOT))
     (corner.folder / f"{name}.sp").write_text(text)
 
     try:

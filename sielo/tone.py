@@ -9,6 +9,9 @@ from sielo.touchstone import DataError, check_scale, read_wrdata
 # Linear resampling shrinks a tone by about (pi h / T)^2 / 3 for a step h, 0.13 % at T/50.
 MIN_POINTS_PER_PERIOD = 50
 
+# A single tone is fitted on the simulator's own points, which need only resolve its harmonics.
+FIT_POINTS_PER_PERIOD = 12
+
 
 def read_transient(path, *names):
     """Return time and the named vectors from `wrdata` of a transient, names matched without case."""
@@ -60,7 +63,12 @@ def _uniform_samples(time, value, t_start, t_stop, shortest_period, points, poin
 
 
 def tone_fit(time, value, frequency, t_start, t_stop):
-    """Fit offset + A cos(2 pi f t + phase) over whole periods from t_start and return (A, phase, offset)."""
+    """Fit offset + A cos(2 pi f t + phase) over whole periods from t_start and return (A, phase, offset).
+
+    The fit takes the simulator's own points, weighted by the time each one stands for, so a pure
+    tone is recovered exactly however the steps fall. A step longer than a twelfth of the period
+    could hide the tone's harmonics, so the fit refuses it.
+    """
     time, value = _checked_trace(time, value)
     if frequency <= 0:
         raise ValueError(f"frequency must be positive, not {frequency}")
@@ -72,11 +80,21 @@ def tone_fit(time, value, frequency, t_start, t_stop):
     if t_start < time[0] or t_end > time[-1]:
         raise DataError(f"fit window {t_start:.6g} to {t_end:.6g} s is outside the trace {time[0]:.6g} to {time[-1]:.6g} s")
 
-    grid, samples = _uniform_samples(time, value, t_start, t_end, period, periods * MIN_POINTS_PER_PERIOD * 4)
+    # window edges interpolated, the simulator's points inside kept as they are
+    inside = (time > t_start) & (time < t_end)
+    points = np.concatenate(([t_start], time[inside], [t_end]))
+    samples = np.interp(points, time, value)
+    steps = np.diff(points)
+    if np.max(steps) > period / FIT_POINTS_PER_PERIOD * (1 + 1e-6):
+        raise DataError(
+            f"largest time step {np.max(steps):.4g} s in the fit window exceeds period/{FIT_POINTS_PER_PERIOD} "
+            f"({period / FIT_POINTS_PER_PERIOD:.4g} s); lower the transient's maximum step or its tolerance"
+        )
+    weights = np.sqrt(np.concatenate(([steps[0]], steps[:-1] + steps[1:], [steps[-1]])) / 2)
 
-    phase_grid = 2 * np.pi * frequency * grid
-    basis = np.column_stack((np.ones_like(grid), np.cos(phase_grid), np.sin(phase_grid)))
-    (offset, cosine, sine), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    phase_points = 2 * np.pi * frequency * points
+    basis = np.column_stack((np.ones_like(points), np.cos(phase_points), np.sin(phase_points)))
+    (offset, cosine, sine), *_ = np.linalg.lstsq(basis * weights[:, None], samples * weights, rcond=None)
     amplitude = math.hypot(cosine, sine)
     phase = math.atan2(-sine, cosine)
     return amplitude, phase, float(offset)
