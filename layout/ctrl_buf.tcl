@@ -45,6 +45,14 @@ proc cross {x y} {
 
 proc track {y x1 x2} { rect m3 [expr {$x1 - 0.165}] [expr {$y - 0.17}] [expr {$x2 + 0.165}] [expr {$y + 0.17}] }
 
+# A via3 from a track up to metal4, whose lines run 0.4 um wide. The metal3 pad is long enough
+# for the minimum area where no track runs on.
+proc up {x y} {
+    track $y [expr {$x - 0.25}] [expr {$x + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
 load ctrl_buf
 box 0 0 0 0
 
@@ -146,8 +154,9 @@ proc gate {name} {
 }
 
 # Rail side: single-finger sources by their stripe, fingered sources by a band of metal2 on the
-# far half with vias down to the ring, and the ring tied to its rail by a strip of metal1.
-proc rail {name} {
+# far half with vias down to the ring, and the ring tied to its rail by a strip of metal1. A
+# fingered source off the rail (tied 0) keeps its band and leaves out the vias to the ring.
+proc rail {name {tied 1}} {
     global vss_top vdd_bottom
     set type [get $name type]
     set nf [get $name nf]
@@ -191,6 +200,7 @@ proc rail {name} {
     } else {
         rect m2 $b1 [expr {$mid + 0.15}] $b2 [expr {$ring + 0.19}]
     }
+    if {!$tied} { return }
     via1 x [expr {$b1 + 0.07}] [expr {$ring - 0.13}] [expr {$b2 - 0.07}] [expr {$ring + 0.13}]
 }
 
@@ -281,7 +291,9 @@ proc height {type w nf} {
 # Stages left to right, each an NMOS and a PMOS on one left ring line: name model w l nf. Wide
 # devices are folded into fingers of 2 to 5.2 um, and LVS sums them back. A row abuts its next
 # device only where both have the same height, since the generator's ring contacts then line up.
-# Elsewhere rings stand 0.5 um apart, and an output stage leaves 1 um for its pin stub.
+# Elsewhere rings stand 0.5 um apart, and an output stage leaves 1 um for its pin stub. The
+# discharge NOR takes three stages so that its two PMOS abut and its two NMOS abut, because a
+# 0.18 um PMOS is 0.03 um wider than its 0.15 um NMOS partner.
 set stages {
     {{xm1 nfet_01v8 2 0.15 2} {xm3 pfet_01v8 2 0.18 1} 0}
     {{xm2 nfet_01v8_lvt 0.5 0.25 1} {xm4 pfet_01v8_lvt 1 0.5 1} 0}
@@ -290,14 +302,22 @@ set stages {
     {{xm9 nfet_01v8 0.42 0.15 1} {xm11 pfet_01v8 1 0.15 1} 0}
     {{xm7 nfet_01v8 2 0.15 1} {} 0}
     {{xm12 nfet_01v8 0.84 0.15 1} {xm13 pfet_01v8 2 0.18 1} 0}
-    {{xm14 nfet_01v8 3 0.15 1} {xm15 pfet_01v8 5 0.18 2} 0}
+    {{xm14 nfet_01v8 3 0.15 2} {xm15 pfet_01v8 4 0.18 4} 0}
     {{xm16 nfet_01v8 0.42 0.25 1} {xm17 pfet_01v8 0.84 0.25 1} 0}
     {{xm18 nfet_01v8 0.42 0.25 1} {xm19 pfet_01v8 0.84 0.25 1} 0}
     {{xm20 nfet_01v8 0.42 0.25 1} {xm21 pfet_01v8 0.84 0.25 1} 0}
+    {{} {xm45 pfet_01v8 4 0.18 1} 0}
+    {{xm48 nfet_01v8 1 0.15 1} {xm46 pfet_01v8 4 0.18 1} 0}
+    {{xm47 nfet_01v8 1 0.15 1} {} 0}
     {{xm22 nfet_01v8 3 0.15 4} {xm23 pfet_01v8 3 0.18 2} 0}
     {{} {xm26 pfet_01v8 0.42 1 1} 0}
     {{xm24 nfet_01v8 3 0.15 1} {xm25 pfet_01v8 3 0.15 2} 0}
-    {{xm27 nfet_01v8 3 0.15 2} {xm28 pfet_01v8 4.5 0.18 4} 0}
+    {{xm44 nfet_01v8 3 0.15 2} {xm43 pfet_01v8 5 0.18 6} 0}
+    {{xm27 nfet_01v8 3 0.15 2} {xm28 pfet_01v8 5 0.18 6} 0.5}
+    {{xm50 nfet_01v8 0.5 0.15 1} {xm49 pfet_01v8 1 0.15 1} 0}
+    {{xm56 nfet_01v8 1 0.15 1} {xm53 pfet_01v8 4 0.15 1} 0}
+    {{xm55 nfet_01v8 1 0.15 1} {xm52 pfet_01v8 4 0.15 1} 0}
+    {{xm54 nfet_01v8 1 0.15 1} {xm51 pfet_01v8 4 0.18 1} 0.5}
     {{xm29 nfet_01v8 2 0.15 4} {xm30 pfet_01v8 5.2 0.15 10} 0.5}
     {{xm31 nfet_01v8 3 0.15 2} {xm32 pfet_01v8 5 0.15 4} 0}
     {{xm33 nfet_01v8 2 0.15 4} {xm34 pfet_01v8 5 0.18 18} 0.5}
@@ -352,16 +372,17 @@ place xc1 sky130_fd_pr__cap_mim_m3_1 $c1x 0 0 w 7 l 7
 
 # Gates, rails and drains
 foreach name [dict keys $dev] { set g($name) [gate $name] }
+set series {xm4 xm11 xm46 xm52 xm51}
 foreach name [dict keys $dev] {
-    if {$name ni {xm4 xm11}} { rail $name }
+    if {$name ni $series} { rail $name [expr {$name ne "xm28"}] }
 }
 foreach name [dict keys $dev] {
-    if {$name ni {xm4 xm11}} { set d($name) [drain $name] }
+    if {$name ni $series} { set d($name) [drain $name] }
 }
-set s0(xm4) [drain xm4 0]
-set d(xm4) [drain xm4 1]
-set s0(xm11) [drain xm11 0]
-set d(xm11) [drain xm11 1]
+foreach name $series {
+    set s0($name) [drain $name 0]
+    set d($name) [drain $name 1]
+}
 join_rings
 
 # One n-well under the whole PMOS row
@@ -382,38 +403,75 @@ set pdfhead [head [expr {[get xm9 x0] + 1.53}] $r2y]
 set delayhead [head [expr {$r1x + 0.8}] $r1y]
 set chargehead [head [expr {$r1x + 61.3}] $r1y]
 
-# Output stubs in the gaps after the output PMOS devices, FC through the open NMOS slot
+# Output stubs in the gaps after the output PMOS devices. FC, READY_SEQ and READY come up from the
+# bottom edge through open NMOS slots.
 proc stub {x y} { list [expr {$x - 0.3}] [expr {$x + 0.3}] $y }
 set pds [stub [expr {[get xm30 x1] + 0.5}] $ytop]
 set pdsb [stub [expr {[get xm34 x1] + 0.5}] $ytop]
 set fast [stub [expr {[get xm38 x1] + 0.5}] $ytop]
 set fastb [stub [expr {[get xm42 x1] + 0.5}] $ytop]
 set fc [stub [expr {[get xm33 x1] + 3.75}] 0]
+set ready_seq [stub [expr {[get xm50 x0] - 1.5}] 0]
+set ready [stub [expr {[get xm51 x1] + 0.5}] 0]
 
 # Nets on their tracks
 net arm 0 [list $d(xm1) $d(xm2) $d(xm4) $g(xm5) $g(xm6)]
 net reset 0 [list $d(xm8) $d(xm9) $d(xm11) $g(xm7)]
-net fire_b 0 [list $d(xm12) $d(xm13) $g(xm14) $g(xm15)]
 net window1 0 [list $d(xm16) $d(xm17) $g(xm18) $g(xm19)]
-net window2 0 [list $d(xm18) $d(xm19) $g(xm20) $g(xm21)]
+net window2 0 [list $d(xm18) $d(xm19) $g(xm20) $g(xm21) $g(xm45) $g(xm48)]
+net READY 0 [list $d(xm56) $d(xm55) $d(xm54) $d(xm51) $ready]
 net PDS 0 [list $d(xm29) $d(xm30) $pds]
 net stretch 0 [list $d(xm31) $d(xm32) $g(xm33) $g(xm34)]
 net FC 0 [list $fc $g(xm35) $g(xm36)]
 net FAST 0 [list $d(xm37) $d(xm38) $fast]
 net FAST_B 0 [list $d(xm41) $d(xm42) $fastb]
 net latched 1 [list $g(xm2) $g(xm4) $d(xm5) $d(xm6) $d(xm7) $g(xm12) $g(xm13)]
-net fire 1 [list $d(xm14) $d(xm15) $g(xm16) $g(xm17) $g(xm22) $g(xm23)]
+net fire 1 [list $d(xm14) $d(xm15) $g(xm16) $g(xm17)]
+net READY_SEQ 1 [list $ready_seq $g(xm50) $g(xm49)]
+net ready_stack1 1 [list $d(xm53) $s0(xm52)]
 net PDS_B 1 [list $d(xm33) $d(xm34) $pdsb]
 net fc_buffered 1 [list $d(xm39) $d(xm40) $g(xm41) $g(xm42)]
 net pd_filtered 2 [list $g(xm1) $g(xm3) $g(xm8) $g(xm10) $pdfhead]
+net fire_b 2 [list $d(xm12) $d(xm13) $g(xm14) $g(xm15) $g(xm46) $g(xm47)]
+net ready_stack2 2 [list $d(xm52) $s0(xm51)]
 net fc_b 2 [list $d(xm35) $d(xm36) $g(xm37) $g(xm38) $g(xm39) $g(xm40)]
 net done_b 3 [list $g(xm9) $g(xm11) $d(xm20) $d(xm21)]
-net sense 7 [list $g(xm26) $d(xm24) $d(xm25) $g(xm27) $g(xm28)]
-net stretch_b 5 [list $d(xm27) $d(xm28) $g(xm29) $g(xm30) $g(xm31) $g(xm32)]
+net discharge_stack 3 [list $d(xm45) $s0(xm46)]
+net ready_seq_b 3 [list $d(xm50) $d(xm49) $g(xm54) $g(xm51)]
+net discharge 4 [list $d(xm46) $d(xm48) $d(xm47) $g(xm22) $g(xm23)]
+net fire 4 [list $g(xm55) $g(xm52)]
+net fire 5 [list $g(xm44) $g(xm43)]
+net sense 7 [list $g(xm26) $d(xm24) $d(xm25) $g(xm27) $g(xm28) $g(xm56) $g(xm53)]
+net stretch_b 5 [list $d(xm44) $d(xm27) $d(xm28) $g(xm29) $g(xm30) $g(xm31) $g(xm32)]
 net delay 5 [list $delayhead $d(xm22) $d(xm26) $g(xm24) $g(xm25)]
 net charge 6 [list $d(xm23) $chargehead]
 net arm_supply 7 [list $d(xm3) $s0(xm4)]
 net reset_supply 7 [list $d(xm10) $s0(xm11)]
+
+# Fire over C1: every track under 5 keeps clear of the plate, and 5 to 7 are taken there, so fire
+# leaves track 1 for a metal4 line above the plate's tongue and comes down to M43 and M44 on a pad
+# of track 5 and to the READY gate on track 4.
+set fire_left [expr {[get xm22 x0] - 1.5}]
+set fire_m43 [expr {[lindex $g(xm43) 0] + 0.14}]
+set fire_ready [expr {[lindex $g(xm52) 0] + 0.14}]
+set fire_y 10.3
+track [ytrack 1] [expr {[lindex $d(xm14) 0] + 0.3}] $fire_left
+foreach x [list $fire_left $fire_m43 $fire_ready] k {1 5 4} {
+    up $x [ytrack $k]
+    rect m4 [expr {$x - 0.2}] [ytrack $k] [expr {$x + 0.2}] [expr {$fire_y + 0.2}]
+}
+rect m4 [expr {$fire_left - 0.2}] [expr {$fire_y - 0.2}] [expr {$fire_ready + 0.2}] [expr {$fire_y + 0.2}]
+
+# stretch_supply over the PMOS row on metal3, from the M43 drain band to the M28 source band
+set bar [expr {([get xm28 dt] + [get xm28 ring1]) / 2}]
+foreach i {1 3 5} {
+    set x [stripe xm43 $i]
+    set y [expr {([get xm43 db] * 3 + [get xm43 dt]) / 4}]
+    cross $x $y
+    rect m3 [expr {$x - 0.165}] $y [expr {$x + 0.165}] $bar
+    cross [stripe xm28 $i] $bar
+}
+track $bar [stripe xm43 1] [stripe xm28 5]
 
 # PD from the bottom edge to the R2 head
 lassign $pdhead hx1 hx2 hy
@@ -432,6 +490,8 @@ rect via2 [expr {$cvss - 0.14}] 1.8 [expr {$cvss + 0.14}] 2.6
 # Ports
 pin PD m2 0.3 0 0.9 1.0
 pin FC m2 [lindex $fc 0] 0 [lindex $fc 1] 1.0
+pin READY_SEQ m2 [lindex $ready_seq 0] 0 [lindex $ready_seq 1] 1.0
+pin READY m2 [lindex $ready 0] 0 [lindex $ready 1] 1.0
 foreach name {PDS PDS_B FAST FAST_B} riser [list $pds $pdsb $fast $fastb] {
     pin $name m2 [lindex $riser 0] [expr {$ytop - 1.0}] [lindex $riser 1] $ytop
 }
