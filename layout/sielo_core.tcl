@@ -93,12 +93,14 @@ set ctrl_x 8.0
 set ctrl_top 40.0
 set ctrl_height 19.1
 set ctrl_y [expr {$ctrl_top - $ctrl_height}]
-set pds_rise [expr {$ctrl_x + 43.71}]
-set pdsb_rise [expr {$ctrl_x + 57.55}]
-set fast_rise [expr {$ctrl_x + 68.53}]
-set fastb_rise [expr {$ctrl_x + 76.61}]
+set pds_rise [expr {$ctrl_x + 63.27}]
+set pdsb_rise [expr {$ctrl_x + 77.11}]
+set fast_rise [expr {$ctrl_x + 88.09}]
+set fastb_rise [expr {$ctrl_x + 96.17}]
 set pd_pin [list [expr {$ctrl_x + 0.3}] [expr {$ctrl_x + 1.3}]]
-set fc_pin [list [expr {$ctrl_x + 53.78}] [expr {$ctrl_x + 54.38}]]
+set fc_pin [list [expr {$ctrl_x + 73.34}] [expr {$ctrl_x + 73.94}]]
+set ready_seq_pin [list [expr {$ctrl_x + 47.18}] [expr {$ctrl_x + 47.78}]]
+set ready_pin [list [expr {$ctrl_x + 56.03}] [expr {$ctrl_x + 56.63}]]
 set bottom [expr {$ctrl_y - 3.0}]
 set shift [expr {-$bottom}]
 
@@ -279,12 +281,13 @@ via via2 [expr {$ctrl_x + 0.6}] 40.5
 hline m3 40.5 [expr {$ctrl_x + 0.35}] 107.6 0.4
 via via2 107.3 40.5
 
-# PD, FC, PDS and IBIAS down to the bottom edge
-foreach pin [list $pd_pin $fc_pin] {
+# PD, FC, READY_SEQ, READY, PDS and IBIAS down to the bottom edge. PDS comes down past ctrl_buf's
+# right end, between the VDD line and IBIAS.
+foreach pin [list $pd_pin $fc_pin $ready_seq_pin $ready_pin] {
     rect m2 [lindex $pin 0] $bottom [lindex $pin 1] [expr {$ctrl_y + 1.0}]
 }
-vline m2 90.0 $bottom 41.8 0.6
-via via2 90.0 41.6
+vline m2 111.0 $bottom 41.8 0.6
+via via2 111.0 41.6
 vline m2 128.2 $bottom 76.7 0.6
 
 # Ports on metal in the top cell
@@ -298,7 +301,9 @@ port_on VB metal4 0.0 98.5 1.0 99.1
 port_on IBIAS metal2 127.9 $bottom 128.5 [expr {$bottom + 1.0}]
 port_on PD metal2 [lindex $pd_pin 0] $bottom [lindex $pd_pin 1] [expr {$bottom + 1.0}]
 port_on FC metal2 [lindex $fc_pin 0] $bottom [lindex $fc_pin 1] [expr {$bottom + 1.0}]
-port_on PDS metal2 89.7 $bottom 90.3 [expr {$bottom + 1.0}]
+port_on READY_SEQ metal2 [lindex $ready_seq_pin 0] $bottom [lindex $ready_seq_pin 1] [expr {$bottom + 1.0}]
+port_on READY metal2 [lindex $ready_pin 0] $bottom [lindex $ready_pin 1] [expr {$bottom + 1.0}]
+port_on PDS metal2 110.7 $bottom 111.3 [expr {$bottom + 1.0}]
 port_on VDD metal2 107.0 $bottom 107.6 [expr {$bottom + 1.0}]
 port_on VSS metal4 13.2 $bottom 14.57 [expr {$bottom + 1.0}]
 

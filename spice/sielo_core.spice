@@ -22,8 +22,8 @@ Cstrap_vg2 VG2 VSS 8f
 Cstrap_vg3 VG3 VSS 6f
 Cstrap_vg4 VG4 VSS 8f
 Cstrap_vg6 VG6 VSS 8f
-Cstrap_pds PDS VSS 21f
-Cstrap_pds_b PDS_B VSS 15f
+Cstrap_pds PDS VSS 23f
+Cstrap_pds_b PDS_B VSS 13f
 Cstrap_fast FAST VSS 32f
 Cstrap_fast_b FAST_B VSS 16f
 .ends sielo_core
