@@ -286,8 +286,8 @@ via via2 107.3 40.5
 foreach pin [list $pd_pin $fc_pin $ready_seq_pin $ready_pin] {
     rect m2 [lindex $pin 0] $bottom [lindex $pin 1] [expr {$ctrl_y + 1.0}]
 }
-vline m2 111.0 $bottom 41.8 0.6
-via via2 111.0 41.6
+vline m2 117.0 $bottom 41.8 0.6
+via via2 117.0 41.6
 vline m2 128.2 $bottom 76.7 0.6
 
 # Ports on metal in the top cell
@@ -303,7 +303,7 @@ port_on PD metal2 [lindex $pd_pin 0] $bottom [lindex $pd_pin 1] [expr {$bottom +
 port_on FC metal2 [lindex $fc_pin 0] $bottom [lindex $fc_pin 1] [expr {$bottom + 1.0}]
 port_on READY_SEQ metal2 [lindex $ready_seq_pin 0] $bottom [lindex $ready_seq_pin 1] [expr {$bottom + 1.0}]
 port_on READY metal2 [lindex $ready_pin 0] $bottom [lindex $ready_pin 1] [expr {$bottom + 1.0}]
-port_on PDS metal2 110.7 $bottom 111.3 [expr {$bottom + 1.0}]
+port_on PDS metal2 116.7 $bottom 117.3 [expr {$bottom + 1.0}]
 port_on VDD metal2 107.0 $bottom 107.6 [expr {$bottom + 1.0}]
 port_on VSS metal4 13.2 $bottom 14.57 [expr {$bottom + 1.0}]
 
