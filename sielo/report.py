@@ -12,8 +12,8 @@ from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
 from sielo.tone import MIN_POINTS_PER_PERIOD, read_transient
 from sielo.touchstone import DataError, read_s2p, write_s2p
-from sielo.wake import (check_phases, glitch_figures, half_supply, low_supply_figures, release_phases,
-                        wake_figures)
+from sielo.wake import (check_phases, glitch_figures, half_supply, low_supply_figures, powerup_figures,
+                        release_phases, wake_figures)
 
 BAND = (3.2e9, 4.7e9)
 STABILITY_BAND = (0.1e9, 20e9)
@@ -99,6 +99,12 @@ def low_supply_figures_of(folder):
     return low_supply_figures(time, ready, pd, pds, fc, clk)
 
 
+def powerup_figures_of(folder):
+    traces = read_transient(Path(folder) / "powerup.data", "v(vdd)", "v(pd)", "v(fc)", "v(pds)", "v(ready)",
+                            "i(vdd)", "i(vref_supply)")
+    return powerup_figures(*traces)
+
+
 def _sparam_db(folder):
     # Read back through the written Touchstone file, so the figures come from what is delivered.
     folder = Path(folder)
@@ -121,7 +127,7 @@ def _format(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch", "iip3", "low_supply"))
+    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch", "iip3", "low_supply", "powerup"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
     parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
@@ -167,8 +173,10 @@ def main(argv=None):
             figures = wake_figures_of(arguments.folder, arguments.final_window)
         elif arguments.bench == "glitch":
             figures = glitch_figures_of(arguments.folder, arguments.final_window, arguments.runt)
-        else:
+        elif arguments.bench == "low_supply":
             figures = low_supply_figures_of(arguments.folder)
+        else:
+            figures = powerup_figures_of(arguments.folder)
     except Exception as error:
         print(f"sielo.report: error: {error}", file=sys.stderr)
         return 1

@@ -1,10 +1,11 @@
-"""Wake-up figures: READY time, tone level at READY against the final level, and tone gain."""
+"""Wake-up figures: READY time, tone level at READY against the final level, and tone gain, and the
+figures of the supply ramp ahead of a wake-up."""
 
 import math
 
 import numpy as np
 
-from sielo.tone import crossing_time, tone_amplitude, transducer_gain_db
+from sielo.tone import _checked_trace, crossing_time, tone_amplitude, transducer_gain_db
 from sielo.touchstone import DataError
 
 TONE = 4e9
@@ -191,3 +192,67 @@ def low_supply_figures(time, ready, pd, pds, fc, clk, phase_window=(0.5e-9, 4e-9
             ("drop_ns", (drop - pulse) * 1e9), ("rerun_ns", (rerun - pulse) * 1e9),
             ("pds_pulse_ns", pds_pulse * 1e9), ("release_phase_ns", phases[0] * 1e9),
             ("pulse_phase_ns", phases[1] * 1e9)]
+
+
+# Power-up: FC counts as off below this share of the supply, and PDS as on above this one.
+FC_OFF_SHARE = 0.1
+PDS_ON_SHARE = 0.9
+
+
+def settled_supply(supply, value, share, above):
+    """The supply at which value passes share times the supply for the last time, staying above it
+    when above is set and below it otherwise. A sample at zero supply counts as not yet settled."""
+    margin = value - share * supply
+    settled = margin > 0 if above else margin < 0
+    if not settled[-1]:
+        side = "above" if above else "below"
+        raise DataError(f"the trace is not {side} {share:g} of the supply when the window ends")
+    unsettled = np.nonzero(~settled)[0]
+    if unsettled.size == 0:
+        raise DataError("the trace is settled from its first sample, so the ramp does not start from zero")
+    index = unsettled[-1]
+    fraction = margin[index] / (margin[index] - margin[index + 1])
+    return float(supply[index] + fraction * (supply[index + 1] - supply[index]))
+
+
+def powerup_figures(time, vdd, pd, fc, pds, ready, supply_current, reference_current):
+    """Figures of the power-up bench: the supply ramps from zero with PD high, then PD is released.
+
+    The currents are those of the VDD source and of the reference's supply source, as ngspice signs
+    them. READY, FC and PDS are read from the start to the PD release, while PD holds the core down,
+    and the peak current over the ramp alone, since the RST_N release that follows it is logic.
+    """
+    traces = [_checked_trace(time, trace)[1] for trace in (vdd, pd, fc, pds, ready, supply_current, reference_current)]
+    time = np.asarray(time, dtype=float)
+    vdd, pd, fc, pds, ready, supply_current, reference_current = traces
+
+    final = float(vdd[-1])
+    if final <= 0.5:
+        raise DataError(f"the supply ends at {final:.3g} V, so it never ramped up")
+    if vdd[0] > 0.05 * final:
+        raise DataError(f"the supply starts at {vdd[0]:.3g} V, not from zero")
+    level = final / 2
+
+    falls = edges(time, pd, level, rising=False)
+    if len(falls) != 1:
+        raise DataError(f"expected one PD release, found {len(falls)}")
+    release = falls[0]
+    ramp_end = time[np.argmax(vdd >= 0.999 * final)]
+    if release < ramp_end:
+        raise DataError("PD is released before the supply has ramped up")
+
+    # Supply current over the ramp
+    ramp = time <= ramp_end
+    current = -(supply_current + reference_current)[ramp]
+    peak = int(np.argmax(current))
+
+    # READY, FC and PDS until the release
+    held = time < release
+    ready_rise = crossing_time(time, ready, level, after=release, rising=True)
+    return [("ready_ramp_max_frac", float(np.max(ready[held])) / final),
+            ("ready_ns", (ready_rise - release) * 1e9),
+            ("peak_ma", float(current[peak]) * 1e3),
+            ("peak_supply_v", float(vdd[ramp][peak])),
+            ("core_peak_ma", float(np.max(-supply_current[ramp])) * 1e3),
+            ("fc_off_supply_v", settled_supply(vdd[held], fc[held], FC_OFF_SHARE, above=False)),
+            ("pds_on_supply_v", settled_supply(vdd[held], pds[held], PDS_ON_SHARE, above=True))]
