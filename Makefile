@@ -20,7 +20,7 @@ FLOW_RESULT := build/flow/results/6_final.odb
 SEQ_CELLS := build/flow/sielo_seq_cells.spice
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all netlists gds rtl flow python-packages sim wake mc noise-share loop crossings schematic check core datasheet layout-plot model iip3 seq clean
+.PHONY: all netlists gds rtl flow python-packages sim wake decision mc noise-share loop crossings schematic check core datasheet layout-plot model iip3 seq clean
 all: netlists gds rtl $(CORE_LAYOUT) $(CORE_NETLIST) $(SEQ_CELLS)
 
 include rtl/rtl.mk
@@ -144,6 +144,13 @@ check: all
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# The cells' decision point at ss_cold: PDS falls from 5 ns to 2.5 ns before a rising edge in 50 ps
+# steps, and each run prints its phase and READY time
+DECISION_OFFSETS := $(shell python3 -c "print(','.join(f'{-5e-9 + 50e-12 * k:.4g}' for k in range(51)))")
+
+decision: all
+	signoff sim $(CONFIG) decision_sweep --corner ss_cold --at offset=$(DECISION_OFFSETS) -j 8
 
 # Cascaded two-port model against the transistors, at the five corners
 model: all

@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 // Wake-up sequencer of the Sielo LNA. A release of PDS and RST_N is taken in
-// through a two-flop synchroniser, after which FC is held high for three clock
+// through a two-flop synchroniser, after which FC is held high for two clock
 // cycles and READY rises on the falling clock edge half a cycle after FC falls.
 // PDS or RST_N clears every flop at once, and the clock is gated off by the kit's
 // gating cell while PDS is high.
@@ -13,7 +13,7 @@ module sielo_seq (
     output logic READY
 );
 
-  localparam logic [2:0] CHARGE_CYCLES = 3'd3;
+  localparam logic [2:0] CHARGE_CYCLES = 3'd2;
 
   logic clear_n;
   logic clock;

@@ -4,13 +4,13 @@
 module sielo_seq_tb;
 
   localparam real PERIOD = 31.25;
-  localparam real READY_EARLIEST = 171.875;
-  localparam real READY_LATEST = 203.125;
+  localparam real READY_EARLIEST = 140.625;
+  localparam real READY_LATEST = 171.875;
   localparam int FIRST_FC_EDGE = 3;
-  localparam int LAST_FC_EDGE = 5;
+  localparam int LAST_FC_EDGE = 4;
 
   // READY rises on the falling edge that follows this rising edge
-  localparam int READY_EDGE = 6;
+  localparam int READY_EDGE = 5;
   localparam int SHOWN_FAILURES = 20;
 
   // Every check waits this long after the event that calls it, so that all the zero-delay updates

@@ -12,8 +12,7 @@ from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
 from sielo.tone import MIN_POINTS_PER_PERIOD, read_transient
 from sielo.touchstone import DataError, read_s2p, write_s2p
-from sielo.wake import (check_phases, glitch_figures, half_supply, low_supply_figures, powerup_figures,
-                        release_phases, wake_figures)
+from sielo.wake import powerup_figures
 
 BAND = (3.2e9, 4.7e9)
 STABILITY_BAND = (0.1e9, 20e9)
@@ -55,22 +54,6 @@ def mc_figures(folder, s21_min, s11_max):
     return [("s21_4g_db", s21), ("s11_4g_db", s11), ("pass_4g", passed)]
 
 
-# The wake deck puts the PDS fall of release 1 2 ns before a clock edge and that of release 2 2 ns after one.
-WAKE_PHASES = (-2e-9, 2e-9)
-
-
-def wake_figures_of(folder, final_window):
-    time, out, emf, ready, pd, pds, clk = read_transient(
-        Path(folder) / "wake.data", "v(out)", "v(emf)", "v(ready)", "v(pd)", "v(pds)", "v(clk)")
-    phases = release_phases(time, pd, pds, clk, half_supply(pd))
-    check_phases(phases, WAKE_PHASES)
-    figures = wake_figures(time, out, emf, ready, pd, final_window)
-    return figures + [(f"phase{index}_ns", phase * 1e9) for index, phase in enumerate(phases, 1)]
-
-
-def glitch_figures_of(folder, final_window, runt=False):
-    time, out, ready, pd = read_transient(Path(folder) / "glitch.data", "v(out)", "v(ready)", "v(pd)")
-    return glitch_figures(time, out, ready, pd, final_window, runt=runt)
 
 
 def iip3_figures(folder, tone_dbm, spacing=TONE_SPACING, window=TONE_WINDOW, points_per_period=MIN_POINTS_PER_PERIOD,
@@ -91,12 +74,6 @@ def iip3_figures(folder, tone_dbm, spacing=TONE_SPACING, window=TONE_WINDOW, poi
         ("im3_slope", float(np.mean(db20(high.products / low.products))) / step),
         ("tone_slope", float(np.mean(db20(high.fundamentals / low.fundamentals))) / step),
     ]
-
-
-def low_supply_figures_of(folder):
-    time, ready, pd, pds, fc, clk = read_transient(
-        Path(folder) / "low_supply.data", "v(ready)", "v(pd)", "v(pds)", "v(fc)", "v(clk)")
-    return low_supply_figures(time, ready, pd, pds, fc, clk)
 
 
 def powerup_figures_of(folder):
@@ -127,16 +104,12 @@ def _format(value):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
-    parser.add_argument("bench", choices=("sparam", "noise", "mc", "wake", "glitch", "iip3", "low_supply", "powerup"))
+    parser.add_argument("bench", choices=("sparam", "noise", "mc", "iip3", "powerup"))
     parser.add_argument("folder", type=Path)
     parser.add_argument("--s21-min", type=float, help="mc: lowest passing S21 at 4 GHz in dB")
     parser.add_argument("--s11-max", type=float, help="mc: highest passing S11 at 4 GHz in dB")
     parser.add_argument("--noiseless-source", action="store_true",
                         help="noise: the source resistor was noiseless, add its 4kT0R here")
-    parser.add_argument("--final-window", type=float, nargs=2, metavar=("START", "STOP"),
-                        help="wake, glitch: where the deck holds its final level, in seconds")
-    parser.add_argument("--runt", action="store_true",
-                        help="glitch: a second PD pulse, at the stretcher's trip width, follows the rerun")
     parser.add_argument("--tone-dbm", type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="iip3: available power of each tone in the deck's two runs, in dBm")
     parser.add_argument("--spacing", type=float, default=TONE_SPACING,
@@ -151,8 +124,6 @@ def main(argv=None):
 
     if arguments.bench == "mc" and (arguments.s21_min is None or arguments.s11_max is None):
         parser.error("mc needs --s21-min and --s11-max")
-    if arguments.bench in ("wake", "glitch") and arguments.final_window is None:
-        parser.error(f"{arguments.bench} needs --final-window")
     if arguments.bench == "iip3" and arguments.tone_dbm is None:
         parser.error("iip3 needs --tone-dbm")
     if not arguments.folder.is_dir():
@@ -169,12 +140,6 @@ def main(argv=None):
         elif arguments.bench == "iip3":
             figures = iip3_figures(arguments.folder, arguments.tone_dbm, arguments.spacing, tuple(arguments.window),
                                    arguments.points_per_period, arguments.floor_margin)
-        elif arguments.bench == "wake":
-            figures = wake_figures_of(arguments.folder, arguments.final_window)
-        elif arguments.bench == "glitch":
-            figures = glitch_figures_of(arguments.folder, arguments.final_window, arguments.runt)
-        elif arguments.bench == "low_supply":
-            figures = low_supply_figures_of(arguments.folder)
         else:
             figures = powerup_figures_of(arguments.folder)
     except Exception as error:

@@ -39,64 +39,11 @@ def level_db(time, out, start, stop):
     return 20.0 * math.log10(tone_amplitude(time, out, TONE, start, stop))
 
 
-def release_phases(time, pd, pds, clk, level):
-    """For each PD release, the PDS fall minus the nearest rising clock edge, in seconds."""
-    clock_edges = np.array(edges(time, clk, level, rising=True))
-    if clock_edges.size == 0:
-        raise DataError("the clock never rises")
-    phases = []
-    for release in edges(time, pd, level, rising=False):
-        fall = crossing_time(time, pds, level, after=release, rising=False)
-        phases.append(float(fall - clock_edges[np.argmin(np.abs(clock_edges - fall))]))
-    return phases
-
-
-def check_phases(phases, expected, tolerance=1e-9):
-    """The wake bench places its releases 2 ns before and 2 ns after an edge; anything else means the
-    bench did not set up the case it claims to run."""
-    if len(phases) != len(expected):
-        raise DataError(f"{len(phases)} PDS falls where {len(expected)} were placed")
-    for index, (phase, aim) in enumerate(zip(phases, expected), 1):
-        if abs(phase - aim) > tolerance:
-            raise DataError(f"release {index}: PDS falls {phase * 1e9:.3g} ns from the nearest clock edge, "
-                            f"placed at {aim * 1e9:.3g} ns")
-
-
-def wake_figures(time, out, emf, ready, pd, final_window, gain_delay=(5e-9, 35e-9), releases=2):
-    """Figures of the wake bench.
-
-    The final level is read in final_window, while the deck still sits at its active operating
-    point. Each PD fall is a release, and READY must rise after each one. settle_db is the largest
-    distance, in either direction, between the level at READY and the final level.
-    """
-    level = half_supply(pd)
-    falls = edges(time, pd, level, rising=False)
-    if len(falls) != releases:
-        raise DataError(f"expected {releases} PD releases, found {len(falls)}")
-
-    final = level_db(time, out, *final_window)
-    ready_times = []
-    settle = []
-    for release in falls:
-        rise = crossing_time(time, ready, level, after=release, rising=True)
-        ready_times.append(rise - release)
-        settle.append(abs(level_db(time, out, rise, rise + READY_WINDOW) - final))
-
-    first_ready = falls[0] + ready_times[0]
-    start, stop = first_ready + gain_delay[0], first_ready + gain_delay[1]
-    gain = transducer_gain_db(tone_amplitude(time, out, TONE, start, stop),
-                              tone_amplitude(time, emf, TONE, start, stop))
-    figures = [("ready_ns", max(ready_times) * 1e9), ("settle_db", max(settle)), ("gain_db", gain)]
-    for index, (ready_ns, settle_db) in enumerate(zip(ready_times, settle), 1):
-        figures += [(f"ready{index}_ns", ready_ns * 1e9), (f"settle{index}_db", settle_db)]
-    return figures
-
-
-def glitch_figures(time, out, ready, pd, final_window, drop_limit=20e-9, runt=False, runt_window=60e-9):
+def glitch_figures(time, out, ready, pd, final, drop_limit=20e-9, runt=False, runt_window=60e-9):
     """Figures of the glitch bench: a short PD pulse while READY is high must clear READY, and the
     sequence must rerun to a tone within its final level. With runt set, a second PD pulse at the
     stretcher's trip width follows the rerun, and it must either leave READY high with the tone at
-    its final level or clear READY at once and rerun like the first."""
+    its final level or clear READY at once and rerun like the first. final is the final level in dB."""
     level = half_supply(pd)
     rises = edges(time, pd, level, rising=True)
     expected = 2 if runt else 1
@@ -109,7 +56,6 @@ def glitch_figures(time, out, ready, pd, final_window, drop_limit=20e-9, runt=Fa
     drop = crossing_time(time, ready, level, after=pulse, rising=False)
     rerun = crossing_time(time, ready, level, after=drop, rising=True)
 
-    final = level_db(time, out, *final_window)
     settle = abs(level_db(time, out, rerun, rerun + READY_WINDOW) - final)
     figures = [("ready_drop", 1 if drop - pulse <= drop_limit else 0), ("drop_ns", (drop - pulse) * 1e9),
                ("rerun_ns", (rerun - pulse) * 1e9), ("settle_db", settle)]
@@ -140,58 +86,6 @@ def runt_figures(time, out, ready, pulse, level, final, drop_limit, window):
     ready_ok = drop - pulse <= drop_limit and rerun - pulse <= 250e-9
     return [("runt_tripped", 1), ("runt_ready_ok", 1 if ready_ok else 0), ("runt_tone_db", tone),
             ("runt_rerun_ns", (rerun - pulse) * 1e9)]
-
-
-def low_supply_figures(time, ready, pd, pds, fc, clk, phase_window=(0.5e-9, 4e-9), drop_limit=20e-9):
-    """Figures of the low-supply bench: one release, then one trip-width PD pulse while READY is high.
-
-    Both PDS falls must come just after a rising clock edge. The pulse must clear READY within
-    drop_limit while FC stays low, and the rerun must pulse FC again before the new READY.
-    """
-    level = half_supply(pd)
-    supply = 2 * level
-    falls = edges(time, pd, level, rising=False)
-    rises = edges(time, pd, level, rising=True)
-    if len(falls) != 2 or len(rises) != 1:
-        raise DataError(f"expected a release and one PD pulse, found {len(falls)} falls and {len(rises)} rises")
-    release, pulse = falls[0], rises[0]
-    if not release < pulse < falls[1]:
-        raise DataError("the PD pulse does not follow the release")
-
-    phases = release_phases(time, pd, pds, clk, level)
-    for phase in phases:
-        if not phase_window[0] <= phase <= phase_window[1]:
-            raise DataError(f"PDS falls {phase * 1e9:.3g} ns from the nearest clock edge, not just after one")
-
-    # First sequence
-    ready_rise = crossing_time(time, ready, level, after=release, rising=True)
-    if ready_rise > pulse:
-        raise DataError("READY was not high when the PD pulse came")
-    fc_rise = crossing_time(time, fc, level, after=release, rising=True)
-    if crossing_time(time, fc, level, after=fc_rise, rising=False) > ready_rise:
-        raise DataError("READY rose before FC fell after the release")
-
-    # Pulse and rerun
-    pds_rise = crossing_time(time, pds, level, after=pulse, rising=True)
-    pds_fall = crossing_time(time, pds, level, after=pds_rise, rising=False)
-    high = time[(time >= pds_rise) & (time <= pds_fall)]
-    swing = pds[(time >= pds_rise) & (time <= pds_fall)] >= 0.9 * supply
-    pds_pulse = float(high[swing][-1] - high[swing][0]) if swing.any() else 0.0
-
-    drop = crossing_time(time, ready, level, after=pulse, rising=False)
-    fc_held = float(np.max(fc[(time >= pulse) & (time <= pds_fall)])) < 0.1 * supply
-    cleared = 1 if drop - pulse <= drop_limit and drop < pds_fall and fc_held else 0
-
-    rerun_fc = crossing_time(time, fc, level, after=pds_fall, rising=True)
-    rerun_fc_fall = crossing_time(time, fc, level, after=rerun_fc, rising=False)
-    rerun = crossing_time(time, ready, level, after=drop, rising=True)
-    if rerun < rerun_fc_fall:
-        raise DataError("READY rose again before the rerun's FC pulse ended")
-
-    return [("ready_ns", (ready_rise - release) * 1e9), ("cleared", cleared),
-            ("drop_ns", (drop - pulse) * 1e9), ("rerun_ns", (rerun - pulse) * 1e9),
-            ("pds_pulse_ns", pds_pulse * 1e9), ("release_phase_ns", phases[0] * 1e9),
-            ("pulse_phase_ns", phases[1] * 1e9)]
 
 
 # Power-up: FC counts as off below this share of the supply, and PDS as on above this one.

@@ -74,13 +74,24 @@ foreach offset -30e-12 -20e-12 -10e-12 0 10e-12 20e-12 30e-12 -5e-12 -4e-12 -3e-
   let fall_end = top_end + 30p
   alter @vpd[pwl] = [ 0 0 240n 0 240.03n $supply $&top_end $supply $&fall_end 0 ]
   tran 10p 280n 0 200p
-  foreach name ready_high pds_leave pds_b_leave ready_fall
+  foreach name ready_high pds_max pds_b_min pds_leave pds_b_leave ready_fall
     let $name = -1e30
   end
   meas tran ready_high min v(READY) from=230n to=240n
-  meas tran pds_leave when v(PDS)=$low rise=1 td=239n
-  meas tran pds_b_leave when v(PDS_B)=$high fall=1 td=239n
-  meas tran ready_fall when v(READY)=$half fall=1 td=239n
+  meas tran pds_max max v(PDS) from=239n
+  meas tran pds_b_min min v(PDS_B) from=239n
+  * crossings are measured only where they exist, because a measure that finds nothing fails the run
+  if pds_max > $low
+    meas tran pds_leave when v(PDS)=$low rise=1 td=239n
+  end
+  if pds_b_min < $high
+    meas tran pds_b_leave when v(PDS_B)=$high fall=1 td=239n
+  end
+  let ready_min = -1e30
+  meas tran ready_min min v(READY) from=239n
+  if ready_min < $half
+    meas tran ready_fall when v(READY)=$half fall=1 td=239n
+  end
   if ready_high < $half
     echo error: READY was not high when the PD pulse came
     quit 1

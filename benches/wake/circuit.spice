@@ -28,7 +28,8 @@ Cready READY 0 20f
 * ns after the FC fall before READY until hold ns after READY rises. ARMED is set while FC is high,
 * SINCE counts the time from the FC fall, HELD the time from READY's rise, and GATE follows with a
 * 1 ns time constant, so the tone starts and stops smoothly. PDS clears all three, so each rerun
-* gates its own READY. FORCE holds the tone on from force_on to force_off, or throughout.
+* gates its own READY. FORCE holds the tone on from force_on to force_off, or throughout, and
+* with force_needs_ready only while READY is high.
 Vforce FORCE 0 pwl(0 {force} {force_on} {force} {force_on + 1n} 1 {force_off} 1 {force_off + 1n} {force})
 Barmed 0 ARMED i = 1m * (v(FC) > {vdd/2} ? 1 - v(ARMED) : 0) - 1m * (v(PDS) > {vdd/2} ? v(ARMED) : 0)
 Carmed ARMED 0 1p
@@ -41,12 +42,12 @@ Bheld 0 HELD i = {1p / hold} * (v(READY) > {vdd/2} ? 1 : 0) * (v(HELD) < 1 ? 1 :
 + - 1m * (v(PDS) > {vdd/2} ? v(HELD) : 0)
 Cheld HELD 0 1p
 Rheld HELD 0 1T
-Bgate 0 GATE i = 1m * (max(v(FORCE), (v(SINCE) > 0.999 ? 1 : 0) * (v(HELD) < 1 ? 1 : 0)) - v(GATE))
+Bgate 0 GATE i = 1m * (max(v(FORCE) * max({1 - force_needs_ready}, (v(READY) > {vdd/2} ? 1 : 0)), (v(SINCE) > 0.999 ? 1 : 0) * (v(HELD) < 1 ? 1 : 0)) - v(GATE))
 Cgate GATE 0 1p
 Rgate GATE 0 1T
 Btone EMF 0 v = {tone_amplitude} * v(GATE) * sin(2 * pi * 4G * time)
 
-* Quiet stretches take steps of up to 100 ps. The tight relative tolerance makes the truncation
+* Quiet stretches take steps of up to 200 ps. The tight relative tolerance makes the truncation
 * error control take steps of 3 to 15 ps while the tone is on, which reads the tone level within
 * 0.04 dB of a run at a 5 ps maximum step, and alike at READY and in the final-level run.
 .option reltol=1e-5
