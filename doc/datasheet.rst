@@ -49,10 +49,13 @@ Pins
      - sequencer reset, active low, asynchronous
    * - READY
      - output
-     - high once the gain has settled after a release of PD
+     - high once the gain has settled after a release of PD, low within 2 ns of PDS rising
+   * - READY_SEQ
+     - sequencer to core
+     - the sequencer's READY, before its gate in ctrl_buf
    * - FC
      - sequencer to core
-     - fast-charge pulse, three clock cycles long
+     - fast-charge pulse, two clock cycles long
    * - PDS
      - core to sequencer
      - stretched PD, the sequencer's asynchronous clear
@@ -177,12 +180,14 @@ minimum width. PDS clamps every bias line to its off rail, opens the IBIAS switc
 body divider, grounds the body, and clears the sequencer. While PDS is high the sequencer's clock is
 gated off, so only the gating cell's own clock pin still switches.
 
-When PD falls, PDS follows after the stretch. The sequencer takes the release through a two-flop
-synchroniser, holds FC high for three clock cycles while the fast-charge switches bring every slow
-node to its final value, and raises READY on the falling clock edge half a cycle after FC falls.
-READY therefore comes 171.875 to 203.125 ns after the PDS fall, by the phase of the release, plus
-the cells' own delay. A new PD pulse at any point clears FC and READY at once and restarts the
-sequence.
+When a long PD falls, PDS follows after gate delays, and after a short pulse PDS falls once the
+stretcher's minimum width, timed from the trip, has passed. The sequencer takes the release through
+a two-flop synchroniser, holds FC high for two clock cycles while the fast-charge switches bring
+every slow node to its final value, and raises READY_SEQ on the falling clock edge half a cycle after
+FC falls. READY therefore comes 140.625 to 171.875 ns after the PDS fall, by the phase of the
+release, plus the cells' own delay. A new PD pulse at any point clears FC at once, and READY falls
+through its gate in ctrl_buf before PDS moves, so READY is never high over a core that PD has
+clamped. The sequence then starts again.
 
 .. list-table:: Power-down and wake timing on the extracted leaves, CI run of ``signoff run signoff/sielo.toml``
    :header-rows: 1

@@ -256,6 +256,114 @@ The same reading estimated, from the seq_low_supply figures and not by a run, th
 a trip-width pulse with PDS falling right at a clock edge, rather than 2 ns after one, comes near
 246.5 ns at ss_cold, inside the 250 ns but by about 3.5 ns. No bench runs that phase.
 
+Review of the built brief
+-------------------------
+
+The built design was run on a clean clone and read as netlists, layout and waveforms, with runs
+outside CI: noise by ``sp`` noise, compression and two tones, corners between the locked ones, the
+coils' tolerance, mismatch at ss_cold and ff_cold, NF under mismatch, and release phases and PD
+widths across the stretcher's trip at ss_cold with the sequencer as kit cells. A second reading of
+the fixes then added G1 to G5. F1 to F4, F9, F10, F12 and F13 are handled in this design. F5 to F8,
+F11, G1 and G4 concern the noise margin, the replicas and the layout's supply and mirrors, and stay
+open on ``signoff/pending`` (nf_margin, replica_one_finger, supply_straps, mirror_rings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - CI ended SIGNOFF FAIL after 46 minutes: the wake bench did not finish inside signoff's
+       30 minutes a run at any corner with eight runs at once.
+     - serious
+     - Each release is a deck of its own, the tone is on only from 9 ns after the FC fall until
+       5.5 ns after READY and in a short final-level run, and quiet stretches take 200 ps steps.
+       The glitch and kit-cell benches work the same way, the kit-cell cases are split into three
+       benches, and the width sweep runs on ctrl_buf and the cells alone.
+     - the CPU table in the README, from the CI run it names
+   * - F2
+     - With the sequencer as kit cells at ss_cold, READY fell about 10.5 ns after PDS rose, over a
+       core that was already down.
+     - serious
+     - READY_SEQ passes a static gate in ctrl_buf, one stage ahead of PDS.
+     - seq_cells_ready_fall, seq_cells_ready_fall_pulse and seq_cells_ready_fall_trip at ss_cold;
+       the fault ready_gate_missing
+   * - F3
+     - At the trip width the stretcher's latch resolved in 19 ns and READY fell 29.4 ns after the
+       pulse.
+     - serious
+     - READY follows the latch's fire through the same gate, so it falls when PDS starts to move.
+     - ready_sweep_stale at ss_cold, 19 widths across the trip in 10 ps and 1 ps steps on ctrl_buf
+       and the cells
+   * - F4
+     - At ss_cold the gating cell decides 3.5 to 4.1 ns before the edge, and the latest READY came
+       5 ns inside the limit; the wake releases missed that phase.
+     - serious
+     - The stretcher times its 5 ns from the trip and releases a long PD after gate delays, and FC
+       is two cycles long. The kit-cell benches place each release 4.6 and 3.0 ns before the edge
+       and fail unless the later one is taken by the next edge; the wake bench does the same 0.5 ns
+       either side of the edge at every corner.
+     - seq_cells_ready_aim (225 ns) and its pulse and trip rows at ss_cold, ready_time at every
+       corner; the 50 ps sweep (make decision) is not yet run and stays on the pending list
+   * - F9
+     - Two tones 10 MHz apart gave -25.6 dBm at ss_cold against -23.3 dBm at 100 MHz.
+     - moderate
+     - The datasheet states the spacing, and make iip3 runs the 10 MHz case at ss_cold. At steady
+       state the intercept does not depend on the spacing; the model's document gives the runs.
+     - make iip3
+   * - F10
+     - Active power at 1.32 V reaches 16.8 to 17.4 mW, while the limit holds at tt only.
+     - note
+     - The datasheet gives active power at every corner and at 1.32 V.
+     - the datasheet's power table
+   * - F12
+     - After a 1 ns PD pulse, PDS fell 24.3 ns after PD, and READY came 248.8 ns after the pulse at
+       ss_cold with the cells.
+     - serious
+     - As F4: the stretcher now times from the trip, so a 1 ns pulse's PDS falls about 9 ns after
+       PD at ss_cold.
+     - the pulse and trip cases of the wake bench at every corner and of the kit-cell benches at
+       ss_cold
+   * - F13
+     - During a 1 us supply ramp, FC sat at 0.6 to 0.72 of the supply and PDS below half supply over
+       part of the ramp.
+     - moderate
+     - A power-up bench ramps the supply and the reference together with PD high and RST_N low. It
+       showed about 0.13 mA at the peak, most of it the reference, so ctrl_buf is unchanged, and the
+       datasheet gives the supply from which PD holds the core down.
+     - powerup_ready_low and powerup_ready at ss_cold and ff_hot
+   * - F5 to F8, F11
+     - NF under mismatch and coil tolerance, gate resistance, supply straps, mirror layout.
+     - serious
+     - Open.
+     - pending: nf_margin, replica_one_finger, supply_straps, mirror_rings
+   * - G1, G4
+     - Where the gate-resistance estimate must sit, and which row catches a one-finger replica.
+     - serious
+     - Open, with F5 to F7.
+     - pending: nf_margin, replica_one_finger
+   * - G2
+     - The 225 ns aim did not add up with the stretcher as it was, and under d_cosim the wake bench
+       read about 224 ns at ss_cold while the cells gave 245 ns.
+     - serious
+     - The aim is judged with the kit cells at ss_cold; the stretcher change and two FC cycles.
+     - seq_cells_ready_aim and its pulse and trip rows
+   * - G3
+     - A count of runs with READY high while PDS is off its rail would count every tripping width.
+     - serious
+     - A run counts only when READY is above half supply more than 2 ns after PDS or PDS_B leaves
+       its rail by 0.1 V.
+     - ready_sweep_stale
+   * - G5
+     - The per-run aims added up to 136 CPU minutes before builds, configurations and faults.
+     - serious
+     - Every bench, build, configuration and fault is counted in the README's CPU table.
+     - the CPU table in the README
+
 Crossings
 ---------
 

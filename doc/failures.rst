@@ -124,9 +124,24 @@ of their junction capacitance stands in. This stays open on the pending list.
 290 K source.
 
 **d_cosim can't run twice.** A first short transient that measured the stretcher's delay, followed by
-the main transient, left the sequencer dead in the second run ("This VVP simulation has already run").
-The wake bench now measures the delay of a copy of ctrl_buf in the same transient, holds it on a
-capacitor, and places each PD release from it.
+the main transient, left the sequencer dead in the second run ("This VVP simulation has already run",
+and in ngspice 45 "mismatched XSPICE/co-simulator input counts: 3/0" and a hang). Each release is
+now a deck of its own, run by ``sielo/wake_bench.py`` through signoff's header and netlist, and a
+deck of ctrl_buf alone measures the stretcher's delays and trip width first.
+
+**Wake bench past signoff's 30 minutes.** The wake bench ran its 4 GHz tone through 920 ns at a
+5 ps maximum step, and on the extracted leaves with eight runs at once it did not finish in
+30 minutes at any corner. A windowed maximum step is not to be had in ngspice: breakpoints from a
+dense PWL cut the integration order after each one and read the tone 0.09 dB low, and the step
+control of a delay line took sub-picosecond steps. The decks now gate the tone on only where a level
+is read, take steps of up to 200 ps elsewhere, and set reltol to 1e-5, which makes the truncation
+error control take steps of 3 to 15 ps while the tone is on. On the schematic that reads the tone
+within 0.04 dB of a 5 ps run, and the tone is fitted on the simulator's own points, so no
+resampling shrinks it.
+
+**A measure that finds nothing fails the run.** The first READY sweep measured PDS's crossings after
+every pulse, and for the pulses that do not trip the measures found nothing, which signoff counts
+as a failed run. The sweep now measures a crossing only where the extreme shows that it exists.
 
 **Clock edges counted twice.** Through the adc_bridge, each slow clock edge passed through the unknown
 state and Icarus saw two rising edges, so FC rose two cycles early. The d_cosim wrapper holds each input
@@ -166,6 +181,14 @@ a pulse within 0.002 ps of the trip width held the latch at mid-supply for more 
 ss_cold, because both devices sit below threshold at 0.54 V there. The latch devices are now
 low-threshold, and their PMOS devices 1 um long at L = 0.5 um, because at 2 um and L = 0.35 um they
 leaked 0.35 uA each at ff_hot.
+
+**Release delayed by the stretch.** The stretcher released PDS only after C1 had recharged through R1,
+so a long PD's release waited for the same 20 ns at ss_cold that stretches a short pulse, and a 1 ns
+pulse's PDS fell 24 ns after PD. At ss_cold with the cells that put READY 245 ns after a release at
+the worst phase and 249 ns after a 1 ns pulse. A short pulse at the trip now empties C1 (a NOR of
+fire_b and window2 drives M22 and M23), so C1 recharges from the trip, and PDS is the NOR of fire and
+the timer's sense. A long PD is then released through gate delays, 1 to 8 ns over the corners on the
+extraction, and the shortest stretch is 7.4 ns at ff_hot.
 
 **Latch state at the bench's operating point.** The ctrl_buf bench first started each run from an
 operating point with PD low, which at ff_hot left the latch set, so PDS started high. Each run now
@@ -260,6 +283,15 @@ against 250 ns (seq_low_supply at ss_cold). The hd cells' high-threshold PMOS ru
 there, so the cells took 12.5 ns from a clock edge to READY, and the stretcher took 20.2 ns from the
 release and 25.8 ns from the trip-width pulse to its PDS fall. READY now takes the falling clock edge
 after FC falls, half a cycle earlier, which gives 238.9 ns and 244.5 ns.
+
+**READY high over a clamped core.** With the routed sequencer as kit cells at ss_cold, READY fell
+about 10.5 ns after PDS rose, through the cells' clear path and port buffers, while PDS had already
+clamped the bias lines. READY now passes a NOR in ctrl_buf that takes the latch's fire and the
+timer's sense, one stage ahead of PDS, so it falls before PDS moves.
+
+**READY past 225 ns at ss_cold.** The stretcher change alone left READY near 233 ns after a release
+just past the cells' decision point at ss_cold (203.6 ns measured on the early side, and a cycle more
+on the late side by estimate). FC is now two cycles long, which the level at READY allows.
 
 **A clear level set before time zero.** A reset test that gave RST_N and PDS their levels in their
 declarations left every flop unknown, because Icarus shows the flops no falling clear_n when the level

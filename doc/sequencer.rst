@@ -2,7 +2,7 @@ Sequencer
 =========
 
 ``sielo_seq`` brings the core from power-down to a settled gain. When PDS falls, a two-flop
-synchroniser takes the release into the clock domain. FC then goes high for exactly three cycles and
+synchroniser takes the release into the clock domain. FC then goes high for exactly two cycles and
 closes the fast-charge switches, and READY rises on the falling clock edge half a cycle after FC
 falls. PDS or RST_N clears every
 flop at once, so a new PD pulse at any point restarts the sequence from its first edge. While PDS is
@@ -29,7 +29,7 @@ Ports
      - stretched PD from ctrl_buf, the asynchronous clear
    * - FC
      - output
-     - fast-charge pulse, a registered output, three cycles long
+     - fast-charge pulse, a registered output, two cycles long
    * - READY
      - output
      - high once the gain has settled
@@ -38,17 +38,30 @@ Timing
 ------
 
 Counted from a release just after a rising edge, the synchroniser sets at edges 1 and 2, FC rises at
-edge 3 and falls at edge 6, and READY rises on the falling edge after edge 6. A release just before
-an edge gains almost one cycle, so READY comes between 171.875 ns and 203.125 ns after the PDS fall,
+edge 3 and falls at edge 5, and READY rises on the falling edge after edge 5. A release just before
+an edge gains almost one cycle, so READY comes between 140.625 ns and 171.875 ns after the PDS fall,
 plus the stretch of ctrl_buf and the cells' own delay. The wake bench runs both cases at every
 corner.
 
 READY takes the falling edge, not the next rising one as first planned, because the cells are slow
-at ss, 1.08 V and 0 C. There the stretcher takes 20 ns from the PD release to the PDS fall, and the
-routed cells take about 12 ns from a clock edge to READY, which left 0.5 ns of the 250 ns budget on
-a release and missed it by 5.1 ns after a PD pulse at the stretcher's trip width (see Transistor
-cells). The core settles within a few nanoseconds of the FC release, so half a cycle still leaves
-room for the charge injection of the FC switches to settle before READY.
+at ss, 1.08 V and 0 C, where they take about 12 ns from a clock edge to READY. The core settles
+within a few nanoseconds of the FC release, so half a cycle still leaves room for the charge
+injection of the FC switches to settle before READY.
+
+FC is two cycles long, not three as first built. With three cycles and the stretcher that now
+releases a long PD after gate delays, the kit-cell bench at ss_cold gave READY 203.6 ns after a long
+PD released 4.4 ns before a rising edge, which that edge took (``signoff sim signoff/sielo.toml
+seq_low_supply --corner ss_cold`` outside CI, first case only). A release just after the cells'
+decision point is taken a cycle later, which puts READY near 233 ns by that figure, past the 225 ns
+that we hold at ss_cold with a tenth of the limit in reserve. That case was estimated from the first
+and not run. With two cycles the same release phases come a cycle earlier, and the level at READY
+still settles within the half cycle after FC falls (seq_cells_settled and ready_settled).
+
+READY leaves the sequencer as READY_SEQ and reaches the macro's READY pin through a gate in
+ctrl_buf, a NOR of READY_SEQ's inverse and the two signals that make PDS, the latch's fire and the
+timer's sense. The gate sits one stage ahead of PDS, so READY falls before PDS moves, whatever the
+sequencer's own clear takes. Through the kit cells at ss, 1.08 V, 0 C that clear takes about 10 ns,
+and READY stood high over a core that PDS was already clamping.
 
 In the transistor benches the RTL runs in Icarus through d_cosim. The wrapper
 ``sielo_seq_cosim`` takes the inputs as one vector {RST_N, PDS, CLK} and drives {READY, FC}. It holds
@@ -65,11 +78,11 @@ be zero.
 
 The self-checking bench ``sielo_seq_tb`` keeps its own count of the rising CLK edges after each
 release, which are the edges that the gating cell lets through while PDS is low. From that count it
-expects FC high from edge 3 to edge 6 and READY high from the falling edge after edge 6. Half a
+expects FC high from edge 3 to edge 5 and READY high from the falling edge after edge 5. Half a
 picosecond after every event
 on an input or an output, it compares FC and READY with the expectation and checks that READY is not
 high together with FC. Each edge of FC and READY must also fall on its own clock edge, and with the
-clock running READY must come between 171.875 ns and 203.125 ns after the release. The bench also
+clock running READY must come between 140.625 ns and 171.875 ns after the release. The bench also
 checks that the internal clock rises only with CLK and never while PDS is high. Every failed check
 counts once.
 
@@ -87,8 +100,8 @@ edge that sets FC, has no width, and only the settled levels are judged there.
    * - Release phase
      - PDS falls 0 to 31.25 ns after a rising edge in steps of 0.25 ns, 1, 2 and 10 ps on either side
        of the rising edge, and on and 1 ps on either side of the falling edge
-     - FC from edge 3 to edge 6 and READY from the falling edge after edge 6, 171.875 ns to
-       203.125 ns after the release
+     - FC from edge 3 to edge 5 and READY from the falling edge after edge 5, 140.625 ns to
+       171.875 ns after the release
    * - PD pulse
      - PDS pulses of 5 ns, 30.75 ns and 93.75 ns, starting 0, 0.5, 15.625 and 30.75 ns after each of
        edges 1 to 9, so in the synchroniser, in FC and in READY

@@ -12,6 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
+from sielo.figures import print_figures
 from sielo.noise import BOLTZMANN, T0
 from sielo.rf import check_cover, db10, db20
 from sielo.tone import MIN_POINTS_PER_PERIOD, read_transient, tone_amplitudes
@@ -488,13 +489,7 @@ def main(argv=None):
     except (DataError, OSError) as error:
         print(f"sielo.model: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"sielo.model: error: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return print_figures("sielo.model", figures)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 """Figures of the S-parameter, noise and Monte Carlo benches, printed as `name = number`."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
 import numpy as np
 
+from sielo.figures import print_figures
 from sielo.model import FLOOR_MARGIN_DB, TONE_SPACING, TONE_WINDOW, read_tones, tone_emf
 from sielo.noise import read_noise_figure
 from sielo.rf import band_worst, check_cover, db20, delta_magnitude, rollett_k, value_at
@@ -96,12 +96,6 @@ def _sparam_db(folder):
     }
 
 
-def _format(value):
-    if isinstance(value, int):
-        return str(value)
-    return f"{value:.6g}"
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sielo.report", description=__doc__)
     parser.add_argument("bench", choices=("sparam", "noise", "mc", "iip3", "powerup"))
@@ -146,14 +140,7 @@ def main(argv=None):
         print(f"sielo.report: error: {error}", file=sys.stderr)
         return 1
 
-    # Print nothing unless every figure is a finite number.
-    for name, value in figures:
-        if not isinstance(value, int) and not math.isfinite(value):
-            print(f"sielo.report: error: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {_format(value)}")
-    return 0
+    return print_figures("sielo.report", figures)
 
 
 if __name__ == "__main__":

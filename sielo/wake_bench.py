@@ -5,14 +5,13 @@ own, simulated through $SIGNOFF_HEADER and $SIGNOFF_NETLIST at the corner of the
 """
 
 import argparse
-import math
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
+from sielo.figures import print_figures
 from sielo.model import ROOT, corner_from_environment, printed_value, run_deck
 from sielo.tone import crossing_time, read_transient, tone_amplitude, transducer_gain_db
 from sielo.touchstone import DataError
@@ -226,22 +225,16 @@ def main(argv=None):
             figures = glitch_bench(corner_from_environment())
         else:
             deck = DECKS / ("release.sp" if arguments.sequencer == "cosim" else "release_cells.sp")
-            # The cells' clear is where READY's fall shows, so only they repeat the PD event.
             kinds = tuple(arguments.kinds.split(","))
             if not kinds or set(kinds) - {"long", "pulse", "trip"}:
                 parser.error(f"--kinds {arguments.kinds}: choose from long, pulse and trip")
+            # The cells' clear is where READY's fall shows, so only they repeat the PD event.
             figures = wake_bench(corner_from_environment(), deck, arguments.decision, arguments.side,
                                  repeat=arguments.sequencer == "cells", kinds=kinds)
     except (DataError, OSError) as error:
         print(f"sielo.wake_bench: error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        if not isinstance(value, int) and not math.isfinite(value):
-            print(f"sielo.wake_bench: error: {name} is {value}", file=sys.stderr)
-            return 1
-    for name, value in figures:
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    return 0
+    return print_figures("sielo.wake_bench", figures)
 
 
 if __name__ == "__main__":

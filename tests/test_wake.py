@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from sielo.touchstone import DataError
+from traces import logic_trace
 from sielo.wake import glitch_figures
 
 SUPPLY = 1.2
@@ -11,12 +12,7 @@ STEP = 2.5e-12
 
 
 def step_trace(time, changes, start=0.0):
-    """A rail-to-rail logic trace with 100 ps edges at the given (time, level) changes."""
-    value = np.full_like(time, start)
-    for when, level in changes:
-        ramp = np.clip((time - when) / 100e-12, 0.0, 1.0)
-        value = value + (level - value) * ramp * (time >= when)
-    return value * SUPPLY
+    return logic_trace(time, changes, SUPPLY, start)
 
 
 def tone(time, amplitude):

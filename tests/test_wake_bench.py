@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from sielo.touchstone import DataError
+from traces import logic_trace
 from sielo.wake_bench import CASES, Case, case_figures, check_pairs
 
 SUPPLY = 1.2
@@ -12,12 +13,7 @@ FINAL_DB = 20 * math.log10(10e-3)
 
 
 def logic(time, changes, start=0.0):
-    """A rail-to-rail trace with 100 ps edges at the given (time, level) changes."""
-    value = np.full_like(time, start)
-    for when, level in changes:
-        ramp = np.clip((time - when) / 100e-12, 0.0, 1.0)
-        value = value + (level - value) * ramp * (time >= when)
-    return value * SUPPLY
+    return logic_trace(time, changes, SUPPLY, start)
 
 
 def write_case(path, ready_rise=200e-9, ready_fall=291e-9, boost_db=0.5, gate_off=None, pulse=False):

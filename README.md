@@ -26,7 +26,10 @@ the core up from power-down under a small SystemVerilog sequencer.
 
 The four coils sit outside the drawn core, as lumped L with the series R of a Q of 8 at 4 GHz in
 `spice/sielo_top.spice`, and so do the well-junction stand-ins. The sequencer (`rtl/sielo_seq.sv`)
-takes PDS, a 32 MHz clock and reset, and gives FC and READY.
+takes PDS, a 32 MHz clock and reset, holds FC high for two cycles and then gives READY_SEQ. The
+macro's READY is READY_SEQ through a gate in ctrl_buf that holds it low while PDS is high, one stage
+ahead of PDS, so READY never stands high over a core that PD has clamped. The pulse stretcher in
+ctrl_buf times its minimum width from the trip, so a long PD is released after gate delays.
 
 No start-up circuit is needed. The mirrors take their current from the bench reference, and the
 cascode line and the body come from resistive dividers. Each of these has one operating point, and
@@ -119,7 +122,8 @@ is the test command.
 |---|---|
 | `make all` | netlists of the leaf schematics, the GDS of each leaf and of the core, the core's LVS netlist, the Icarus image of the sequencer and its Yosys check, the sequencer through the OpenROAD flow and its routed netlist as kit transistor cells |
 | `make sim` | the Python packages, `make all`, then S-parameters and noise at tt through `signoff sim` |
-| `make wake` | the wake-up transient at tt with the sequencer in the loop |
+| `make wake` | the six wake-up releases at tt with the sequencer in the loop |
+| `make decision` | one release against a clock edge at ss_cold, in 50 ps steps across the kit cells' decision point |
 | `make mc` | 30 fixed-seed mismatch samples at ss_cold |
 | `make core` | the leaves and the assembled core through DRC, LVS and their rows on the extraction |
 | `make noise-share` | each device's share of the noise at ss_hot |
@@ -146,8 +150,8 @@ source, runs `make check` and prints the CI time.
 | `spice/` | `sielo_core.spice` joins the leaves, `sielo_top.spice` adds the coils and the well stand-ins |
 | `rtl/` | the sequencer, its d_cosim wrapper, its self-checking Icarus bench and its reset test |
 | `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints, the reporting script of the flow bench, and the converter of the routed netlist to kit cells |
-| `benches/` | ngspice decks of the benches, with the leaf benches, the model's block benches in `benches/model/` and the ctrl_buf width sweep |
-| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits, wake figures and the cascaded model, the runner of the sequencer's Icarus benches, and the datasheet's curves and table |
+| `benches/` | ngspice decks of the benches, with the leaf benches, the model's block benches in `benches/model/`, the wake decks in `benches/wake/` (one a release, with the glitch deck and the stretcher probe), and the ctrl_buf and READY sweeps in `benches/blocks/` |
+| `sielo/` | RF arithmetic: Touchstone, S21, K and delta, noise figure and noise shares, tone fits, wake figures and the cascaded model, the wake bench that runs one deck a release, the runner of the sequencer's Icarus benches, and the datasheet's curves and table |
 | `doc/` | the datasheet, the model, the sequencer, the noise shares, the design review and the design failures |
 | `tests/` | pytest tests, with the inputs that the project writes in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (whole circuit, leaves, core), the locked limits and the pending list |
