@@ -101,7 +101,7 @@ sim: python-packages all
 	signoff sim $(CONFIG) noise --corner tt
 
 wake: all
-	signoff sim $(CONFIG) wake --corner tt
+	for bench in wake wake_pulse wake_trip; do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
 
 mc: all
 	signoff sim $(CONFIG) mc --corner ss_cold --samples 30
