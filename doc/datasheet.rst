@@ -235,15 +235,16 @@ clamped. The sequence then starts again.
      - 0.074
      - 0.009
 
-The stretcher's figures come from the ctrl_buf bench (``benches/blocks/ctrl_buf_tb.sp``) and the
-wake figures from the wake bench, which releases PD 2 ns before and 2 ns after a rising clock edge
-and reports the later READY. At tt, a 1 ns PD pulse while READY is high drops READY 2.6 ns later, and
-the sequence reruns to a new READY 216.5 ns after the pulse. A PD pulse at the stretcher's trip width
-of 272 ps trips it, and the sequence reruns to READY 206.6 ns after that pulse, with the tone within
-0.005 dB of its final level.
+The stretcher's delays and trip width come from the wake bench's probe of ctrl_buf, its shortest
+pulse from the ctrl_buf bench (``benches/blocks/ctrl_buf_tb.sp``), and the wake figures from the
+wake benches, which release a long PD, a 1 ns pulse and a trip-width pulse 0.5 ns before and after a
+rising clock edge and report the latest READY. At tt, a 1 ns PD pulse while READY is high drops READY
+1.9 ns later, and the sequence reruns to a new READY 186.2 ns after the pulse. A PD pulse at the
+stretcher's trip width of 273 ps trips it, and the sequence reruns to READY 176.2 ns after that
+pulse, with the tone within 0.03 dB of its final level.
 
-While PD is high the macro draws 0.88 uA at ff_hot from VDD and IBIAS together, with the routed
-sequencer as kit transistor cells and its clock running (pdown bench, same CI run). Of this, 0.38 uA comes from VDD and
+While PD is high the macro draws 0.92 uA at ff_hot from VDD and IBIAS together, with the routed
+sequencer as kit transistor cells and its clock running (pdown bench, same CI run). Of this,
 0.50 uA flows from the bench reference into IBIAS and through the open series switch.
 
 Power-up
@@ -401,8 +402,9 @@ Notes
 The sequencer's timing views are the kit's ss_n40C_1v28 and ff_n40C_1v56 Liberty, with a 5 %
 derate. No Liberty of the kit reaches 1.08 V, so the slow view is the nearest one, and the routed
 sequencer is simulated as kit transistor cells at ss, 1.08 V, 0 C in the whole circuit instead.
-There READY comes 238.9 ns after PD release, and 244.5 ns after a PD pulse at the stretcher's trip
-width (``signoff sim signoff/sielo.toml seq_low_supply --corner ss_cold``).
+There READY comes at most 201.9 ns after PD release, and 213.4 ns after a PD pulse at the
+stretcher's trip width, over releases on each side of the cells' decision point (benches
+seq_low_supply and seq_cells_trip at ss_cold in the CI run of 24 December 2026).
 
 The p-well and deep n-well junctions of the input device are modelled by their capacitance at the
 drawn areas in ``spice/sielo_top.spice``, because the kit's combined diode models stop the operating

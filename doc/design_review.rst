@@ -324,8 +324,8 @@ open on ``signoff/pending`` (nf_margin, replica_one_finger, supply_straps, mirro
      - After a 1 ns PD pulse, PDS fell 24.3 ns after PD, and READY came 248.8 ns after the pulse at
        ss_cold with the cells.
      - serious
-     - As F4: the stretcher now times from the trip, so a 1 ns pulse's PDS falls about 9 ns after
-       PD at ss_cold.
+     - As F4: the stretcher now times from the trip, so a 1 ns pulse's PDS falls 14.4 ns after PD
+       falls at ss_cold, against 24.3 ns before (the wake bench's probe in the CI run).
      - the pulse and trip cases of the wake bench at every corner and of the kit-cell benches at
        ss_cold
    * - F13
@@ -333,8 +333,10 @@ open on ``signoff/pending`` (nf_margin, replica_one_finger, supply_straps, mirro
        part of the ramp.
      - moderate
      - A power-up bench ramps the supply and the reference together with PD high and RST_N low. It
-       showed about 0.13 mA at the peak, most of it the reference, so ctrl_buf is unchanged, and the
-       datasheet gives the supply from which PD holds the core down.
+       showed about 0.14 mA at the peak, most of it the reference, so ctrl_buf is unchanged, and the
+       datasheet gives the supply from which PD holds the core down. On the extraction READY reached
+       0.106 of the supply during the ramp at ss_cold, against the project's 0.1, and that row is
+       on the pending list.
      - powerup_ready_low and powerup_ready at ss_cold and ff_hot
    * - F5 to F8, F11
      - NF under mismatch and coil tolerance, gate resistance, supply straps, mirror layout.

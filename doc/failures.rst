@@ -293,6 +293,11 @@ timer's sense, one stage ahead of PDS, so it falls before PDS moves.
 just past the cells' decision point at ss_cold (203.6 ns measured on the early side, and a cycle more
 on the late side by estimate). FC is now two cycles long, which the level at READY allows.
 
+**READY during the supply ramp.** With READY now driven by the NOR in ctrl_buf, the power-up bench
+found READY at up to 0.106 of the supply during a 1 us ramp at ss_cold on the extraction, against
+the project's 0.1 (0.061 on the schematic). The cause has not been analysed yet and no fix has been
+tried, so the row stands on the pending list.
+
 **A clear level set before time zero.** A reset test that gave RST_N and PDS their levels in their
 declarations left every flop unknown, because Icarus shows the flops no falling clear_n when the level
 is in place before any process runs. The reset test drives its inputs from its first process at time

@@ -242,32 +242,48 @@ with the RTL through d_cosim and 0.723 uA with the cells' plain kit netlists. Th
 give their devices no junction areas, so they leave out the drain and source junction leakage, and
 the schematic figure of this row reads low for that reason.
 
-The seq_low_supply bench runs the whole circuit with these cells at ss_cold, without the tone. A
-copy of ctrl_buf measures the stretcher's delays in a first run, and the second run places the PD
-release and then, with READY high, a 380 ps PD pulse, so that both PDS falls come 2 ns after a
-rising clock edge. ctrl_buf's own bench puts the trip at 369.8 ps at ss_cold, and every width that
-trips gives the shortest full-swing PDS pulse, 20.7 ns here.
+Three benches run the whole circuit with these cells at ss_cold, each with two cases of the wake
+bench: seq_low_supply a long PD, seq_cells_pulse a 1 ns PD pulse and seq_cells_trip a pulse at the
+stretcher's trip width. A deck of ctrl_buf alone first measures the stretcher's delays and bisects
+its trip width, and each case is then a deck of its own with the tone gated on around READY. The
+cells' clock-gating latch decides which edge takes a release when PDS falls 3.5 to 4.1 ns before a
+rising edge, so each kind of release is placed with its PDS fall 4.6 ns and 3.0 ns before the edge,
+and the bench fails unless the later one is taken by the next edge. Once READY is high, each case
+repeats its PD event and reads READY's fall against PDS leaving its rail.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - ss_cold
+   * - Figure, ss_cold, CI run of 24 December 2026
+     - Long PD
+     - Trip-width pulse
      - Limit
-   * - PD release to READY
-     - 238.9 ns
-     - 250 ns
-   * - READY cleared by the pulse, FC low
-     - yes, 15.3 ns after the pulse
-     - within 20 ns
-   * - trip-width pulse to the new READY
-     - 244.5 ns
-     - 250 ns
+   * - PD release, or pulse start, to READY, early and late side
+     - 172.3 and 201.9 ns
+     - 183.7 and 213.4 ns
+     - 225 ns (aim), 250 ns
+   * - PDS fall against the edge, early and late side
+     - -4.43 and -2.83 ns
+     - -5.21 and -3.61 ns
+     - placed at -4.6 and -3.0 ns
+   * - Tone level at READY against its final level
+     - 0.118 dB
+     - 0.078 dB
+     - 1 dB
+   * - READY's fall after PDS leaves its rail by 0.1 V
+     - -0.047 ns
+     - -0.047 ns
+     - 2 ns
 
-These come from ``signoff sim signoff/sielo.toml seq_low_supply --corner ss_cold``. The stretcher
-takes 20.2 ns from the release and 25.8 ns from the trip-width pulse to its PDS fall, because its
-latch resolves slowly near the trip. With READY on the rising edge, as first planned, the cells
-needed 12.5 ns from the clock edge to READY, and the same bench gave 249.5 ns and 255.1 ns. A run of
-that netlist without the clock tree and port buffers gave 250.2 ns and 255.8 ns, since the gating
-cell and the flops then drive their loads alone. READY on the falling edge gains 10.6 ns of the
-15.6 ns half cycle at this corner.
+READY falls 47 ps before PDS leaves its rail, because its gate takes the latch's fire one stage
+ahead of PDS. The stretcher takes 7.7 ns at ss_cold from a long PD's release to its PDS fall, against
+20.2 ns before it timed its width from the trip. The 1 ns pulse's figures are in the README's
+table.
+
+The 50 ps sweep across the decision point (``make decision``) has not been run yet, so the 3.5 to
+4.1 ns comes from runs outside CI of the earlier ctrl_buf, and the sweep stays on the pending list.
+
+The bench ``ready_sweep`` runs ctrl_buf and the cells alone at ss_cold. With READY high it applies
+PD pulses across the stretcher's trip, in 10 ps steps from 30 ps below to 30 ps above it and in
+1 ps steps (0.5 ps at the centre) within 5 ps of it, and counts the runs in which READY stays above
+half supply more than 2 ns after PDS or PDS_B leaves its rail by 0.1 V. That count must be zero.
