@@ -40,7 +40,7 @@ set stretch_long_ns = -1e30
 set idd_pd_high_ua = -1e30
 
 * FC pulse with PD low
-tran 10p 160n 0 20p
+tran 2p 160n 0 5p
 let supply = v(vdd)[0]
 set supply = "$&supply"
 let half = supply/2
@@ -105,7 +105,7 @@ repeat $&total
   end
   let stop = 40n + width + 60n
   alter @vpd[pulse] = [ 0 $supply 40n 30p 30p $&flat 1 ]
-  tran 10p $&stop 0 20p
+  tran 2p $&stop 0 5p
 
   let half = $supply/2
   let low = 0.1*$supply

@@ -37,65 +37,105 @@ none of them is a self-biased loop that could rest at zero current.
 
 ## Results
 
-`signoff run` ends SIGNOFF PASS on all three configurations in the CI run of 24 December 2026
-(`.ci/run` on a clean clone with an empty HOME, 1220 s on eight cores, 940 s of it in the benches
-of `signoff/sielo.toml`). The extracted figures come from that run, which simulates every leaf from
-its C-only extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the
-assembled core's extraction. The schematic figures come from `make schematic`, the same benches on
-the leaf schematics with no wiring at all. The tanks are tuned for the extracted capacitance, so the
-bare schematic is not always the better of the two. In the schematic runs the sequencer's kit cells
-come from the kit's plain SPICE, which gives their devices no junction areas, so the schematic
-powered-down current leaves out their junction leakage. The datasheet (`doc/datasheet.rst`) gives every
-row with its minimum, typical and maximum over the corners, and the main curves.
+The figures below come from the CI run of 24 December 2026 on a clean clone with an empty HOME
+(`.ci/run` at commit 5905b6f, on eight cores), which simulates every leaf from its C-only
+extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the assembled
+core's extraction. That run ended SIGNOFF FAIL on one project row, powerup_ready_low at ss_cold,
+which now stands on `signoff/pending`, and `make check` stopped there, so the leaf and core
+configurations were run on their own from the same sources (`signoff run signoff/sielo_leaves.toml`
+and `signoff run signoff/sielo_core.toml`). The three wake benches, the configuration's wake split
+and the shared figure printer came after that run and have not been through a whole CI run here.
+`make schematic` was not rerun for this change, so the schematic column is gone until it is. The
+datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum over the
+corners, and the main curves.
 
-| Row | Limit | Extracted, worst | Corner | Schematic, worst | Corner |
-|---|---|---|---|---|---|
-| S21, 3.2 to 4.7 GHz | 9 dB or more | 14.4 dB | ss_hot | 12.5 dB | ss_hot |
-| S11, 3.2 to 4.7 GHz | -7 dB or less | -8.54 dB | ff_cold | -8.69 dB | ff_cold |
-| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot | 5.88 dB | ss_hot |
-| Active power, judged at tt | 16 mW or less, tt | 14.8 mW | tt | 14.8 mW | tt |
-| Powered-down current, sequencer as kit cells | 2 uA or less, ff_hot | 0.88 uA | ff_hot | 0.71 uA | ff_hot |
-| PD release to READY | 250 ns or less | 222.0 ns | ss_cold | 218.1 ns | ss_cold |
-| Level at READY against final | 1 dB or less | 0.12 dB | ss_cold | 0.07 dB | ss_hot |
-| Body above source | 0.2 to 0.35 V | 0.223 to 0.280 V | ss_cold, ff_cold | 0.226 to 0.288 V | ss_cold, ff_cold |
-| Rollett K, 0.1 to 20 GHz | above 1 | 360 | ff_cold | 148 | ff_cold |
-| Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ss_hot | 0.990 | ss_hot |
-| 4 GHz tone gain after READY | 9 dB or more | 20.7 dB | ss_hot | 21.6 dB | ss_hot |
-| Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold | 30 of 30 | ss_cold |
-| Model S21 at 4 GHz against the transistors | 0.5 dB or less | 0.012 dB | ff_hot | 0.005 dB | ss_hot |
-| Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus | | |
-| Routed sequencer: violations, worst setup and hold slack | 0, 0 ns or more | 0, 3.05 ns and 0.32 ns | ss_n40C_1v28, ff_n40C_1v56 | | |
-| S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold | -8.69 dB, missed | ff_cold |
-| IIP3 stretch row, from the model, tones 100 MHz apart | -10 dBm or more | -23.3 dBm, missed | ss_cold | -24.6 dBm, missed | ss_cold |
+| Row | Limit | Extracted, worst | Corner |
+|---|---|---|---|
+| S21, 3.2 to 4.7 GHz | 9 dB or more | 14.4 dB | ss_hot |
+| S11, 3.2 to 4.7 GHz | -7 dB or less | -8.54 dB | ff_cold |
+| NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot |
+| Active power | 16 mW or less, tt | 14.8 mW | tt |
+| Powered-down current, sequencer as kit cells | 2 uA or less, ff_hot | 0.92 uA | ff_hot |
+| PD release, or PD pulse start, to READY, six releases | 250 ns or less | 193.9 ns | ss_cold |
+| Level at READY against final | 1 dB or less | 0.21 dB | ss_cold |
+| Body above source | 0.2 to 0.35 V | 0.223 to 0.280 V | ss_cold, ff_cold |
+| Rollett K, 0.1 to 20 GHz | above 1 | 360 | ff_cold |
+| Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ss_hot |
+| 4 GHz tone gain after READY | 9 dB or more | 20.8 dB | ss_hot |
+| Mismatch yield at 4 GHz, ss_cold | 29 of 30 | 30 of 30 | ss_cold |
+| Model S21 at 4 GHz against the transistors | 0.5 dB or less | 0.012 dB | ff_hot |
+| Sequencer bench failures and unknown outputs after reset | 0 | 0 and 0 | Icarus |
+| Routed sequencer: violations, worst setup and hold slack | 0, 0 ns or more | 0, 3.02 ns and 0.32 ns | ss_n40C_1v28, ff_n40C_1v56 |
+| S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold |
+| IIP3 stretch row, from the model, tones 100 MHz apart | -10 dBm or more | -23.3 dBm, missed | ss_cold |
 
-Active power is judged at tt alone. Over the corners it runs from 11.1 mW at ss_cold to 17.8 mW at
-ff_hot, and at tt with VDD at 1.32 V it is 17.0 mW (`signoff sim signoff/sielo.toml power`, with
-`--corner tt --at vdd=1.32` for the last). The datasheet's table of active power gives each figure.
+The wake figures cover a long PD, a 1 ns PD pulse and a pulse at the stretcher's trip width, each
+released 0.5 ns before and after a rising clock edge, with the sequencer under d_cosim. With the
+routed sequencer as kit transistor cells at ss, 1.08 V, 0 C, READY comes 201.9 ns after a long PD
+and 213.4 ns after a trip-width pulse at the latest phase, against the 225 ns that we hold there,
+and it falls 47 ps before PDS leaves its rail when PD comes again. At tt a 1 ns PD pulse while
+READY is high drops READY 1.9 ns later and reruns the sequence to a new READY 186.2 ns after the
+pulse, and a pulse at the trip width reruns it in 176.2 ns. The body loop's gain margin is 36.0 dB
+or more. The power-up bench holds READY below 0.106 of the supply during a 1 us ramp at ss_cold,
+just over the project's 0.1, which is on the pending list.
 
-The project's own rows hold as well, on the extraction. The body loop's gain margin is 36.0 dB or
-more. A PD pulse either leaves PDS within 33 uV of its rail or stretches it to 7.3 ns or more. At tt
-a 1 ns PD pulse while READY is high reruns the sequence to a new READY 216.5 ns later, and a pulse
-at the stretcher's trip width reruns it in 206.6 ns. The routed sequencer as kit transistor cells
-at ss, 1.08 V, 0 C gives READY 238.9 ns after PD release and 244.5 ns after a trip-width PD pulse,
-and the routed CLK net reaches the clock-gating cell alone. The model's own S21 at 4 GHz is 20.8 dB
-or more. The assembled core's own extraction (`signoff run signoff/sielo_core.toml`) gives a
-band-worst S21 of 19.90, 14.36 and 22.91 dB at tt, ss_hot and ff_cold.
-
-All four planted faults are caught, in five entries: the body divider returned to VSS (body_bias),
-the deep n-well left out of cg_stage (LVS), the follower's gate stopper drawn with W and L swapped
-(s21, and the model's own S21 in a second entry), and READY raised while FC is still high (the
-sequencer bench).
+The planted faults are the body divider returned to VSS (body_bias), the deep n-well left out of
+cg_stage (LVS), the follower's gate stopper drawn with W and L swapped (s21, and the model's own
+S21 in a second entry), READY raised while FC is still high (the sequencer bench), and READY's gate
+left out of ctrl_buf (READY's fall with the kit cells at ss_cold).
 
 ![Layout of sielo_core](doc/sielo_core_layout.png)
 
 The picture is written by `layout/plot_core.py` (`make layout-plot`) from the core's GDS.
 
 Both stretch rows are missed and gate nothing. The intercept is held by the gain ahead of the
-follower, and three attempts on it are recorded in `doc/model.rst`. The only item left on
-`signoff/pending`, which `make check` prints, is a `tool:` row on the kit's well diodes. Design
-failures met on the way are in `doc/failures.rst`, the review of the plan and of its changes in
-`doc/design_review.rst`, the sequencer in `doc/sequencer.rst`, and the noise contributions at the
-worst corner in `doc/noise.rst`.
+follower, and three attempts on it are recorded in `doc/model.rst`. `signoff/pending`, which
+`make check` prints, holds the power-up row above, the `tool:` row on the kit's well diodes, the
+50 ps sweep across the cells' decision point, and the parts of the plan not built yet (the noise
+margin rows, the one-finger replica fault, the supply straps, the mirror layout and the macro).
+Design failures met on the way are in `doc/failures.rst`, the review of the plan and of its changes
+in `doc/design_review.rst`, the sequencer in `doc/sequencer.rst`, and the noise contributions at
+the worst corner in `doc/noise.rst`.
+
+### CPU time
+
+The table gives the time of each run in the CI run above, with eight runs at once, from the first
+to the last file that the run wrote in its folder. Every ngspice run is one thread, so this is about
+its CPU time. The whole of `.ci/run` took 251 CPU minutes (14898 s user and 154 s system) in 47.8
+minutes on eight cores, against an aim of 180 CPU minutes and no run above 8 minutes, so both aims
+are missed. In that run wake still held all six releases in one bench. It has been split by PD event
+since, which puts each of its runs near a third of the 19.5 minutes by estimate; no run of the split
+benches has been timed. ctrl_buf failed at every corner in that run with a coarser time step, which
+has been taken back, and its time there is of the failed runs; the same bench took 14 minutes at
+ff_hot with five runs at once before that change.
+
+| Item | Runs | Longest run, min | Sum, min |
+|---|---|---|---|
+| build: netlists, GDS, core, Icarus, flow, kit cells | 1 | 2.7 | 2.7 (wall) |
+| pytest | 1 | 1.4 | 1.4 |
+| sparam, noise, power | 5 each | 0.1 | 1.3 |
+| mc | 30 | 0.1 | 1.9 |
+| body_loop | 3 | 0.1 | 0.2 |
+| pdown | 1 | 1.0 | 1.0 |
+| model | 5 | 3.6 | 17.2 |
+| wake, six releases in one bench then | 5 | 19.5 | 95.2 |
+| glitch | 1 | 8.4 | 8.4 |
+| seq_low_supply, seq_cells_pulse, seq_cells_trip | 1 each | 14.9 | 43.4 |
+| ready_sweep | 1 | 15.4 | 15.4 |
+| powerup | 2 | 7.1 | 14.1 |
+| ctrl_buf, failed runs | 5 | 8.1 | 36.2 |
+| seq, flow report | 1 each | 0.1 | 0.1 |
+| fault body_divider_to_vss | 5 | 0.1 | 0.6 |
+| fault gate_stopper_swapped_s21 | 5 | 0.1 | 0.5 |
+| fault gate_stopper_swapped_model | 5 | 4.3 | 16.9 |
+| fault ready_during_fc | 1 | 0.0 | 0.0 |
+| fault ready_gate_missing | 1 | 8.4 | 8.4 |
+| signoff/sielo_leaves.toml, run on its own | 1 | 0.8 (wall) | 2.8 (CPU) |
+| signoff/sielo_core.toml, run on its own | 1 | 0.4 (wall) | 0.9 (CPU) |
+
+Most of the time goes to the transients that carry the 4 GHz tone at READY and to the kit
+transistor cells, whose extraction makes each time step costly. A machine of two cores would need
+more than CI's 120 minutes at this total, which stays open.
 
 ## Sign-off
 
