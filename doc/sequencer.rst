@@ -256,29 +256,34 @@ repeats its PD event and reads READY's fall against PDS leaving its rail.
 
    * - Figure, ss_cold, CI run of 24 December 2026
      - Long PD
+     - 1 ns pulse
      - Trip-width pulse
      - Limit
    * - PD release, or pulse start, to READY, early and late side
      - 172.3 and 201.9 ns
+     - 180.0 and 209.6 ns
      - 183.7 and 213.4 ns
      - 225 ns (aim), 250 ns
    * - PDS fall against the edge, early and late side
+     - -4.43 and -2.83 ns
      - -4.43 and -2.83 ns
      - -5.21 and -3.61 ns
      - placed at -4.6 and -3.0 ns
    * - Tone level at READY against its final level
      - 0.118 dB
      - 0.078 dB
+     - 0.078 dB
      - 1 dB
    * - READY's fall after PDS leaves its rail by 0.1 V
+     - -0.047 ns
      - -0.047 ns
      - -0.047 ns
      - 2 ns
 
 READY falls 47 ps before PDS leaves its rail, because its gate takes the latch's fire one stage
 ahead of PDS. The stretcher takes 7.7 ns at ss_cold from a long PD's release to its PDS fall, against
-20.2 ns before it timed its width from the trip. The 1 ns pulse's figures are in the README's
-table.
+20.2 ns before it timed its width from the trip, and a 1 ns pulse's PDS falls 14.4 ns after PD
+falls, against 24.3 ns.
 
 The 50 ps sweep across the decision point (``make decision``) has not been run yet, so the 3.5 to
 4.1 ns comes from runs outside CI of the earlier ctrl_buf, and the sweep stays on the pending list.
