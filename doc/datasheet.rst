@@ -189,7 +189,7 @@ release, plus the cells' own delay. A new PD pulse at any point clears FC at onc
 through its gate in ctrl_buf before PDS moves, so READY is never high over a core that PD has
 clamped. The sequence then starts again.
 
-.. list-table:: Power-down and wake timing on the extracted leaves, CI run of ``signoff run signoff/sielo.toml``
+.. list-table:: Power-down and wake timing on the extracted leaves, CI run of 24 December 2026
    :header-rows: 1
 
    * - Quantity
@@ -198,47 +198,44 @@ clamped. The sequence then starts again.
      - ss_hot
      - ff_cold
      - ff_hot
-   * - PD rise to PDS rise, ns
-     - 1.94
-     - 4.10
-     - 3.11
-     - 1.28
-     - 1.22
-   * - PD fall to PDS fall after a long PD pulse, ns
-     - 11.4
-     - 20.3
-     - 12.1
-     - 11.2
-     - 7.64
+   * - PD fall to PDS fall after a long PD, ns
+     - 2.64
+     - 7.70
+     - 4.15
+     - 1.72
+     - 1.42
+   * - 1 ns PD pulse's rise to its PDS fall, ns
+     - 13.4
+     - 15.4
+     - 15.6
+     - 12.4
+     - 8.79
    * - Narrowest PD pulse that trips the stretcher, ps
-     - 272
-     - 370
+     - 273
+     - 371
      - 309
-     - 250
-     - 213
-   * - Shortest full-swing PDS pulse, ns
-     - 11.1
-     - 20.6
-     - 11.9
-     - 10.8
-     - 7.30
-   * - PD release to READY, worst of two release phases, ns
-     - 213.1
-     - 222.0
-     - 213.8
-     - 212.9
-     - 209.4
+     - 251
+     - 214
+   * - PD release, or pulse start, to READY, worst of six releases, ns
+     - 187.5
+     - 193.9
+     - 191.4
+     - 185.7
+     - 181.9
    * - Tone level at READY against its final level, dB
-     - 0.026
-     - 0.117
-     - 0.047
-     - 0.074
-     - 0.009
+     - 0.043
+     - 0.207
+     - 0.090
+     - 0.112
+     - 0.036
 
-The stretcher's delays and trip width come from the wake bench's probe of ctrl_buf, its shortest
-pulse from the ctrl_buf bench (``benches/blocks/ctrl_buf_tb.sp``), and the wake figures from the
-wake benches, which release a long PD, a 1 ns pulse and a trip-width pulse 0.5 ns before and after a
-rising clock edge and report the latest READY. At tt, a 1 ns PD pulse while READY is high drops READY
+The stretcher's delays and trip width come from the wake bench's probe of ctrl_buf, and the wake
+figures from the
+wake bench, which then released a long PD, a 1 ns pulse and a trip-width pulse 0.5 ns before and
+after a rising clock edge and reported the latest READY. The shortest full-swing PDS pulse is 7.4 ns
+at ff_hot and 11.0 ns at ff_cold (ctrl_buf bench, ``benches/blocks/ctrl_buf_tb.sp``; ff_hot from
+``signoff sim signoff/sielo.toml ctrl_buf --corner ff_hot`` outside CI, because that bench failed in
+the CI run with a coarser time step that has since been taken back). At tt, a 1 ns PD pulse while READY is high drops READY
 1.9 ns later, and the sequence reruns to a new READY 186.2 ns after the pulse. A PD pulse at the
 stretcher's trip width of 273 ps trips it, and the sequence reruns to READY 176.2 ns after that
 pulse, with the tone within 0.03 dB of its final level.
