@@ -230,15 +230,17 @@ clamped. The sequence then starts again.
      - 0.036
 
 The stretcher's delays and trip width come from the wake bench's probe of ctrl_buf, and the wake
-figures from the
-wake bench, which then released a long PD, a 1 ns pulse and a trip-width pulse 0.5 ns before and
-after a rising clock edge and reported the latest READY. The shortest full-swing PDS pulse is 7.4 ns
-at ff_hot and 11.0 ns at ff_cold (ctrl_buf bench, ``benches/blocks/ctrl_buf_tb.sp``; ff_hot from
-``signoff sim signoff/sielo.toml ctrl_buf --corner ff_hot`` outside CI, because that bench failed in
-the CI run with a coarser time step that has since been taken back). At tt, a 1 ns PD pulse while READY is high drops READY
-1.9 ns later, and the sequence reruns to a new READY 186.2 ns after the pulse. A PD pulse at the
-stretcher's trip width of 273 ps trips it, and the sequence reruns to READY 176.2 ns after that
-pulse, with the tone within 0.03 dB of its final level.
+figures from the wake bench, which in that run released a long PD, a 1 ns pulse and a trip-width
+pulse 0.5 ns before and after a rising clock edge and reported the latest READY. The shortest
+full-swing PDS pulse is 7.4 ns at ff_hot and 11.0 ns at ff_cold (ctrl_buf bench,
+``benches/blocks/ctrl_buf_tb.sp``). The ff_hot figure comes from ``signoff sim signoff/sielo.toml
+ctrl_buf --corner ff_hot`` outside CI, because that bench failed in the CI run with a coarser time
+step, which has since been taken back.
+
+At tt, a 1 ns PD pulse while READY is high drops READY 1.9 ns later, and the sequence reruns to a
+new READY 186.2 ns after the pulse. A PD pulse at the stretcher's trip width of 273 ps trips it, and
+the sequence reruns to READY 176.2 ns after that pulse, with the tone within 0.03 dB of its final
+level.
 
 While PD is high the macro draws 0.92 uA at ff_hot from VDD and IBIAS together, with the routed
 sequencer as kit transistor cells and its clock running (pdown bench, same CI run). Of this,
