@@ -104,8 +104,9 @@ to the last file that the run wrote in its folder. Every ngspice run is one thre
 its CPU time. The whole of `.ci/run` took 251 CPU minutes (14898 s user and 154 s system) in 47.8
 minutes on eight cores, against an aim of 180 CPU minutes and no run above 8 minutes, so both aims
 are missed. In that run wake still held all six releases in one bench. It has been split by PD event
-since, which puts each of its runs near a third of the 19.5 minutes by estimate; no run of the split
-benches has been timed. ctrl_buf failed at every corner in that run with a coarser time step, which
+since, and wake_pulse then took 4.4 minutes at tt with two runs at once (`signoff sim
+signoff/sielo.toml wake_pulse --corner tt`, outside CI); the split benches have not been timed in a
+CI run. ctrl_buf failed at every corner in that run with a coarser time step, which
 has been taken back, and its time there is of the failed runs; the same bench took 14 minutes at
 ff_hot with five runs at once before that change.
 
