@@ -256,8 +256,8 @@ The same reading estimated, from the seq_low_supply figures and not by a run, th
 a trip-width pulse with PDS falling right at a clock edge, rather than 2 ns after one, comes near
 246.5 ns at ss_cold, inside the 250 ns but by about 3.5 ns. No bench runs that phase.
 
-Review of the built brief
--------------------------
+Review of the built design
+--------------------------
 
 The built design was run on a clean clone and read as netlists, layout and waveforms, with runs
 outside CI: noise by ``sp`` noise, compression and two tones, corners between the locked ones, the
