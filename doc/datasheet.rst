@@ -144,6 +144,11 @@ the straps' capacitance from the assembled core's extraction. The last column is
 the bare schematics, with no wiring at all, from ``make schematic``. The coils are tuned for the
 extracted capacitance, so the bare schematic is not always the better of the two.
 
+The table was generated from the CI run before READY's gate, the stretcher change and the two FC
+cycles went in, and ``make schematic`` has not been rerun since. Its wake, stretcher and kit-cell
+rows are therefore out of date, and the sections below give those figures from the CI run of
+24 December 2026. ``make datasheet`` writes the table again once both runs have been made.
+
 .. include:: datasheet_results.rst
 
 Rows of the sequencer's benches and flow are judged once, and they and the low-supply run have no
@@ -254,8 +259,7 @@ low, the sequencer's kit cells and the gates in ctrl_buf work near or below thre
 yet hold their outputs at the rails. FC then follows the supply at about 0.7 to 0.78 of it, and PDS
 sits below it, which leaves the fast-charge switches partly on and the clamps partly off. Each takes
 hold as the supply passes the values in the table below, and from there PD holds the core down as it
-does at the full supply. At ss_cold this is 0.88 V, 190 ns before the ramp ends, and at ff_hot it
-is 0.57 V.
+does at the full supply. On the extraction this is 0.91 V at ss_cold and 0.60 V at ff_hot.
 
 The power-up bench (``benches/powerup.sp``) ramps VDD and the bench reference's supply together from
 0 to the corner's supply in 1 us. PD follows the supply, RST_N is low, and the 32 MHz clock runs
@@ -263,48 +267,60 @@ through 100 ohm with its level scaled to the supply. The routed sequencer runs a
 cells, because d_cosim's logic levels are fixed. RST_N is released at 1020 ns and PD at 1066 ns,
 which puts the PDS fall 4 to 9 ns after a rising clock edge, near the late end of READY's spread.
 
-.. list-table:: Power-up figures on the schematic
+.. list-table:: Power-up figures on the extracted leaves, CI run of 24 December 2026, with the schematic beside them
    :header-rows: 1
 
    * - Quantity
      - ss_cold
      - ff_hot
+     - ss_cold, schematic
+     - ff_hot, schematic
    * - Supply at which PDS rises above 0.9 of the supply for good, V
+     - 0.764
+     - 0.491
      - 0.721
      - 0.469
    * - Supply at which FC falls below 0.1 of the supply for good, V
+     - 0.908
+     - 0.601
      - 0.875
      - 0.571
    * - Highest READY until PD release, share of the final supply
+     - 0.106
+     - 0.051
      - 0.061
      - 0.030
    * - Peak supply current during the ramp, VDD and reference, mA
+     - 0.139
+     - 0.142
      - 0.131
      - 0.138
    * - Supply at that peak, V
+     - 0.91
+     - 1.30
      - 0.88
      - 1.26
    * - Peak current from VDD alone during the ramp, mA
+     - 0.039
+     - 0.041
      - 0.031
      - 0.037
    * - PD release to READY, ns
+     - 188.0
+     - 170.6
      - 211.0
      - 201.2
 
-Most of the peak is the bench reference's own 100 uA. The core and the sequencer draw 1 to 15 uA
-while the supply ramps, and about 5 uA of that charges the core's capacitance, with short spikes on
-top. At ss_cold the highest spike comes as FC snaps low at 0.88 V, and at ff_hot it comes on a
-falling clock edge at the gating cell's clock pin. Both are far below the active current of 10 to 14
-mA, so the partly-on fast-charge switches draw no current of note during the ramp. READY reaches
-66 mV at ss_cold and 39 mV at ff_hot while the cells are still below threshold, and falls to zero
-once they take hold. The rows ``powerup_ready_low`` (below 0.1 of the supply) and ``powerup_ready``
-(250 ns or less) judge the two READY figures.
+Most of the peak is the bench reference's own 100 uA. On the schematic the core and the sequencer
+draw 1 to 15 uA while the supply ramps, and about 5 uA of that charges the core's capacitance, with
+short spikes on top, far below the active current of 10 to 14 mA, so the partly-on fast-charge
+switches draw no current of note during the ramp. The rows ``powerup_ready_low`` (below 0.1 of the
+supply) and ``powerup_ready`` (250 ns or less) judge the two READY figures. On the extraction READY
+reaches 115 mV at ss_cold, which misses powerup_ready_low, and that row stands on the pending list.
 
-These are schematic figures until the next CI run, because the extracted run of ctrl_buf does not
-work on this branch yet. The ss_cold column comes from ``signoff sim signoff/sielo.toml powerup
---corner ss_cold --schematic --out build/run_powerup_ss`` and the ff_hot column from the same with
-``--corner ff_hot`` and ``--out build/run_powerup_ff``. The two runs took 72 s and 75 s of CPU
-time for the whole of ``signoff sim``. The extracted leaves have not been run with this bench.
+The schematic columns come from ``signoff sim signoff/sielo.toml powerup --corner ss_cold
+--schematic`` and the same at ff_hot, run with three FC cycles, which is why READY comes later
+there. The extracted columns come from the CI run.
 
 Cascaded model
 --------------
