@@ -40,11 +40,14 @@ none of them is a self-biased loop that could rest at zero current.
 The figures below come from the CI run of 24 December 2026 on a clean clone with an empty HOME
 (`.ci/run` at commit 5905b6f, on eight cores), which simulates every leaf from its C-only
 extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the assembled
-core's extraction. That run ended SIGNOFF FAIL on one project row, powerup_ready_low at ss_cold,
-which now stands on `signoff/pending`, and `make check` stopped there, so the leaf and core
-configurations were run on their own from the same sources (`signoff run signoff/sielo_leaves.toml`
-and `signoff run signoff/sielo_core.toml`). The three wake benches, the configuration's wake split
-and the shared figure printer came after that run and have not been through a whole CI run here.
+core's extraction. That run ended SIGNOFF FAIL on two things. The project row powerup_ready_low
+missed at ss_cold and now stands on `signoff/pending`. The ctrl_buf bench stopped with "timestep too
+small" at every corner under a coarser time step, which has since been taken back; the bench as it
+is now passes at tt and ff_hot on the extraction (`signoff sim signoff/sielo.toml ctrl_buf`, outside
+CI). `make check` stopped there, so the leaf and core configurations were run on their own from the
+same sources (`signoff run signoff/sielo_leaves.toml` and `signoff run signoff/sielo_core.toml`),
+and both ended SIGNOFF PASS. The wake split into three benches, the ctrl_buf step taken back and the
+shared figure printer came after that run and have not been through a whole CI run here.
 `make schematic` was not rerun for this change, so the schematic column is gone until it is. The
 datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum over the
 corners, and the main curves.
