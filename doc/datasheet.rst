@@ -96,12 +96,15 @@ Operating conditions
      - 100 uA from a PMOS source on the chip supply. The specification's rows were met with the
        bench reference, a 1:1 pfet_01v8_lvt mirror of W 200 um and L 2 um set to 100 uA, on a supply
        at the corner's VDD. The pin feeds the bias bank's cascoded NMOS reference diode through two
-       series PMOS switches, so at a 1.08 V supply the source has little voltage across it. No
-       bench of the project prints the pin's voltage. A source that delivers less current into the
+       series PMOS switches. No bench of the project prints the pin's voltage, so the source's
+       headroom at a 1.08 V supply is not given here. A source that delivers less current into the
        pin at a 1.08 V supply than the bench reference does raises the noise figure at ss_hot, where
        the NF row has its least margin, with 5.86 dB in the results table below against the
-       specification's 6.0 dB. M1's current follows the reference, and M1 adds about half of the
-       amplifier's own noise there (``make noise-share``, in the document "Noise contributions").
+       specification's 6.0 dB. M1 is biased from the reference through the bias bank's mirrors, and
+       it adds about half of the amplifier's own noise there (``make noise-share``, in the document
+       "Noise contributions"). In an earlier state of the design the noise bench at ss_hot read
+       6.68 dB when the mirrors starved M1, as the design failures document records under "Noise at
+       ss_hot from starved bias".
    * - Coils
      - Q of 8 at 4 GHz, modelled as L with series R
    * - Clock
@@ -249,12 +252,13 @@ The stretcher's delays and trip width hold for PD edges of 30 ps through 1 kohm.
 wake bench's probe of ctrl_buf, which drives PD that way and takes a pulse's width at half height at
 its source. A slower PD edge, such as that of a small kit buffer on the 1.08 V supply at ss and 0 C,
 delays PDS and lengthens the narrowest pulse that trips, so a pulse meant to restart the sequence
-must be held correspondingly longer. The wake figures come from the wake bench, which in that run
-released a long PD, a 1 ns pulse and a trip-width pulse 0.5 ns before and after a rising clock edge
-and reported the latest READY. The shortest full-swing PDS pulse is 7.4 ns at ff_hot and 11.0 ns at
-ff_cold (ctrl_buf bench, ``benches/blocks/ctrl_buf_tb.sp``). The ff_hot figure comes from ``signoff
-sim signoff/sielo.toml ctrl_buf --corner ff_hot`` outside CI, because that bench failed in the CI
-run with a coarser time step, which has since been taken back.
+must be held correspondingly longer. No bench of the project drives PD with a slower edge. The wake
+figures come from the wake bench, which in that run released a long PD, a 1 ns pulse and a
+trip-width pulse 0.5 ns before and after a rising clock edge and reported the latest READY. The
+shortest full-swing PDS pulse is 7.4 ns at ff_hot and 11.0 ns at ff_cold (ctrl_buf bench,
+``benches/blocks/ctrl_buf_tb.sp``). The ff_hot figure comes from ``signoff sim signoff/sielo.toml
+ctrl_buf --corner ff_hot`` outside CI, because that bench failed in the CI run with a coarser time
+step, which has since been taken back.
 
 At tt, a 1 ns PD pulse while READY is high drops READY 1.9 ns later, and the sequence reruns to a
 new READY 186.2 ns after the pulse. A PD pulse at the stretcher's trip width of 273 ps trips it, and
