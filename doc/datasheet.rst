@@ -235,12 +235,18 @@ clamped. The sequence then starts again.
      - 309
      - 251
      - 214
-   * - PD release, or pulse start, to READY, worst of six releases, ns
+   * - PD release, or pulse start, to READY, sequencer under d_cosim, worst of six releases, ns
      - 187.5
      - 193.9
      - 191.4
      - 185.7
      - 181.9
+   * - PD release, or pulse start, to READY, sequencer as kit cells, worst of six releases, ns
+     - not run
+     - 213.4
+     - not run
+     - not run
+     - not run
    * - Tone level at READY against its final level, dB
      - 0.043
      - 0.207
@@ -255,10 +261,10 @@ delays PDS and lengthens the narrowest pulse that trips, so a pulse meant to res
 must be held correspondingly longer. No bench of the project drives PD with a slower edge. The wake
 figures come from the wake bench, which in that run released a long PD, a 1 ns pulse and a
 trip-width pulse 0.5 ns before and after a rising clock edge and reported the latest READY. The
-shortest full-swing PDS pulse is 7.4 ns at ff_hot and 11.0 ns at ff_cold (ctrl_buf bench,
-``benches/blocks/ctrl_buf_tb.sp``). The ff_hot figure comes from ``signoff sim signoff/sielo.toml
-ctrl_buf --corner ff_hot`` outside CI, because that bench failed in the CI run with a coarser time
-step, which has since been taken back.
+kit-cell row comes from the benches seq_low_supply, seq_cells_pulse and seq_cells_trip, which
+release the same three 4.6 and 3.0 ns before a rising clock edge at ss_cold only. The shortest
+full-swing PDS pulse is 7.36 ns at ff_hot and 11.0 ns at ff_cold (ctrl_buf bench,
+``benches/blocks/ctrl_buf_tb.sp``, in the CI run of 25 December 2026 at commit 55adcad).
 
 At tt, a 1 ns PD pulse while READY is high drops READY 1.9 ns later, and the sequence reruns to a
 new READY 186.2 ns after the pulse. A PD pulse at the stretcher's trip width of 273 ps trips it, and

@@ -37,20 +37,15 @@ none of them is a self-biased loop that could rest at zero current.
 
 ## Results
 
-The figures below come from the CI run of 24 December 2026 on a clean clone with an empty HOME
-(`.ci/run` at commit 5905b6f, on eight cores), which simulates every leaf from its C-only
-extraction, joined by `spice/sielo_core.spice` with the straps' capacitance from the assembled
-core's extraction. That run ended SIGNOFF FAIL on two things. The project row powerup_ready_low
-missed at ss_cold and now stands on `signoff/pending`. The ctrl_buf bench stopped with "timestep too
-small" at every corner under a coarser time step, which has since been taken back; the bench as it
-is now passes at tt and ff_hot on the extraction (`signoff sim signoff/sielo.toml ctrl_buf`, outside
-CI). `make check` stopped there, so the leaf and core configurations were run on their own from the
-same sources (`signoff run signoff/sielo_leaves.toml` and `signoff run signoff/sielo_core.toml`),
-and both ended SIGNOFF PASS. The wake split into three benches, the ctrl_buf step taken back and the
-shared figure printer came after that run and have not been through a whole CI run here.
-`make schematic` was not rerun for this change, so the schematic column is gone until it is. The
-datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum over the
-corners, and the main curves.
+The figures below come from the CI run of 25 December 2026 on a clean clone with an empty HOME
+(`.ci/run` at commit 55adcad, on eight cores with nothing else on the machine), which simulates
+every leaf from its C-only extraction, joined by `spice/sielo_core.spice` with the straps'
+capacitance from the assembled core's extraction. That run ended SIGNOFF OPEN on the whole circuit,
+where 53 of 54 rows passed and the project row powerup_ready_low missed at ss_cold and stands on
+`signoff/pending`. The leaf and core configurations ended SIGNOFF PASS, and all six planted faults
+were caught. `make schematic` was not rerun for this change, so the schematic column is gone until
+it is. The datasheet (`doc/datasheet.rst`) gives every row with its minimum, typical and maximum
+over the corners, and the main curves.
 
 | Row | Limit | Extracted, worst | Corner |
 |---|---|---|---|
@@ -59,8 +54,8 @@ corners, and the main curves.
 | NF, 3.2 to 4.7 GHz | 6.0 dB or less | 5.86 dB | ss_hot |
 | Active power | 16 mW or less, tt | 14.8 mW | tt |
 | Powered-down current, sequencer as kit cells | 2 uA or less, ff_hot | 0.92 uA | ff_hot |
-| PD release, or PD pulse start, to READY, six releases | 250 ns or less | 193.9 ns | ss_cold |
-| Level at READY against final | 1 dB or less | 0.21 dB | ss_cold |
+| PD release, or PD pulse start, to READY, sequencer as kit cells | 250 ns or less | 213.4 ns (193.9 ns under d_cosim) | ss_cold |
+| Level at READY against final | 1 dB or less | 0.21 dB under d_cosim (0.12 dB with the kit cells) | ss_cold |
 | Body above source | 0.2 to 0.35 V | 0.223 to 0.280 V | ss_cold, ff_cold |
 | Rollett K, 0.1 to 20 GHz | above 1 | 360 | ff_cold |
 | Magnitude of delta, 0.1 to 20 GHz | below 1 | 0.989 | ss_hot |
@@ -72,15 +67,16 @@ corners, and the main curves.
 | S11 stretch row | -10 dB or less | -8.54 dB, missed | ff_cold |
 | IIP3 stretch row, from the model, tones 100 MHz apart | -10 dBm or more | -23.3 dBm, missed | ss_cold |
 
-The wake figures cover a long PD, a 1 ns PD pulse and a pulse at the stretcher's trip width, each
-released 0.5 ns before and after a rising clock edge, with the sequencer under d_cosim. With the
-routed sequencer as kit transistor cells at ss, 1.08 V, 0 C, READY comes 201.9 ns after a long PD
-and 213.4 ns after a trip-width pulse at the latest phase, against the 225 ns that we hold there,
-and it falls 47 ps before PDS leaves its rail when PD comes again. At tt a 1 ns PD pulse while
-READY is high drops READY 1.9 ns later and reruns the sequence to a new READY 186.2 ns after the
-pulse, and a pulse at the trip width reruns it in 176.2 ns. The body loop's gain margin is 36.0 dB
-or more. The power-up bench holds READY below 0.106 of the supply during a 1 us ramp at ss_cold,
-just over the project's 0.1, which is on the pending list.
+The wake row gives the latest READY with the routed sequencer as kit transistor cells at ss, 1.08 V,
+0 C, over a long PD, a 1 ns PD pulse and a pulse at the stretcher's trip width, each released 4.6
+and 3.0 ns before a rising clock edge, on either side of the cells' decision point measured outside
+CI: 201.9, 209.6 and 213.4 ns, against the 225 ns that we hold there. With the sequencer under
+d_cosim, the same three released 0.5 ns before and after a rising clock edge at all five corners
+give 193.9 ns at the latest, at ss_cold. READY falls 47 ps before PDS leaves its rail when PD comes
+again. At tt a 1 ns PD pulse while READY is high drops READY 1.9 ns later and reruns the sequence to
+a new READY 186.2 ns after the pulse, and a pulse at the trip width reruns it in 176.2 ns. The body
+loop's gain margin is 36.0 dB or more. The power-up bench holds READY below 0.106 of the supply
+during a 1 us ramp at ss_cold, just over the project's 0.1, which is on the pending list.
 
 The planted faults are the body divider returned to VSS (body_bias), the deep n-well left out of
 cg_stage (LVS), the follower's gate stopper drawn with W and L swapped (s21, and the model's own
@@ -94,52 +90,51 @@ The picture is written by `layout/plot_core.py` (`make layout-plot`) from the co
 Both stretch rows are missed and gate nothing. The intercept is held by the gain ahead of the
 follower, and three attempts on it are recorded in `doc/model.rst`. `signoff/pending`, which
 `make check` prints, holds the power-up row above, the `tool:` row on the kit's well diodes, the
-50 ps sweep across the cells' decision point, and the parts of the plan not built yet (the noise
-margin rows, the one-finger replica fault, the supply straps, the mirror layout and the macro).
+50 ps sweep across the cells' decision point, the datasheet's generated results table, which is
+out of date, and the parts of the plan not built yet (the noise margin rows, the one-finger replica
+fault, the supply straps, the mirror layout and the macro).
 Design failures met on the way are in `doc/failures.rst`, the review of the plan and of its changes
 in `doc/design_review.rst`, the sequencer in `doc/sequencer.rst`, and the noise contributions at
 the worst corner in `doc/noise.rst`.
 
 ### CPU time
 
-The table gives the time of each run in the CI run above, with eight runs at once, from the first
-to the last file that the run wrote in its folder. Every ngspice run is one thread, so this is about
-its CPU time. The whole of `.ci/run` took 251 CPU minutes (14898 s user and 154 s system) in 47.8
-minutes on eight cores, against an aim of 180 CPU minutes and no run above 8 minutes, so both aims
-are missed. In that run wake still held all six releases in one bench. It has been split by PD event
-since, and wake_pulse then took 4.4 minutes at tt with two runs at once (`signoff sim
-signoff/sielo.toml wake_pulse --corner tt`, outside CI); the split benches have not been timed in a
-CI run. ctrl_buf failed at every corner in that run with a coarser time step, which
-has been taken back, and its time there is of the failed runs; the same bench took 14 minutes at
-ff_hot with five runs at once before that change.
+The table gives the time of each run in the CI run above, with up to eight runs at once, from the
+first to the last file that the run wrote in its folder. Every ngspice run is one thread, so this is
+about its CPU time. The whole of `.ci/run` took 107 CPU minutes (6287 s user and 108 s system, from
+GNU time) in 22.2 minutes on eight cores, and the longest run was ctrl_buf at ff_hot with
+6.8 minutes. Both aims are met, 180 CPU minutes in all and no run above 8 minutes. On a machine of
+two cores the same total comes to about 54 minutes if both cores stay busy, inside CI's 120 minutes.
+That figure is worked out from the total, and no run on two cores was made.
 
 | Item | Runs | Longest run, min | Sum, min |
 |---|---|---|---|
-| build: netlists, GDS, core, Icarus, flow, kit cells | 1 | 2.7 | 2.7 (wall) |
-| pytest | 1 | 1.4 | 1.4 |
-| sparam, noise, power | 5 each | 0.1 | 1.3 |
-| mc | 30 | 0.1 | 1.9 |
-| body_loop | 3 | 0.1 | 0.2 |
-| pdown | 1 | 1.0 | 1.0 |
-| model | 5 | 3.6 | 17.2 |
-| wake, six releases in one bench then | 5 | 19.5 | 95.2 |
-| glitch | 1 | 8.4 | 8.4 |
-| seq_low_supply, seq_cells_pulse, seq_cells_trip | 1 each | 14.9 | 43.4 |
-| ready_sweep | 1 | 15.4 | 15.4 |
-| powerup | 2 | 7.1 | 14.1 |
-| ctrl_buf, failed runs | 5 | 8.1 | 36.2 |
-| seq, flow report | 1 each | 0.1 | 0.1 |
-| fault body_divider_to_vss | 5 | 0.1 | 0.6 |
-| fault gate_stopper_swapped_s21 | 5 | 0.1 | 0.5 |
-| fault gate_stopper_swapped_model | 5 | 4.3 | 16.9 |
+| build: netlists, GDS, core, Icarus, flow, kit cells | 1 | 1.3 (wall) | 1.3 (wall) |
+| pytest | 1 | 0.5 | 0.5 |
+| sparam, noise, power | 5 each | 0.04 | 0.4 |
+| mc | 30 | 0.03 | 0.7 |
+| body_loop | 3 | 0.02 | 0.05 |
+| pdown | 1 | 0.3 | 0.3 |
+| model | 5 | 1.1 | 4.7 |
+| wake, long PD | 5 | 2.3 | 10.9 |
+| wake_pulse | 5 | 2.2 | 10.6 |
+| wake_trip | 5 | 2.2 | 10.2 |
+| glitch | 1 | 2.4 | 2.4 |
+| seq_low_supply, seq_cells_pulse, seq_cells_trip | 1 each | 4.3 | 12.0 |
+| ready_sweep | 1 | 4.0 | 4.0 |
+| powerup | 2 | 1.9 | 3.4 |
+| ctrl_buf | 5 | 6.8 | 33.2 |
+| seq, flow report | 1 each | 0.0 | 0.0 |
+| fault body_divider_to_vss | 5 | 0.07 | 0.2 |
+| fault gate_stopper_swapped_s21 | 5 | 0.05 | 0.2 |
+| fault gate_stopper_swapped_model | 5 | 1.9 | 8.2 |
 | fault ready_during_fc | 1 | 0.0 | 0.0 |
-| fault ready_gate_missing | 1 | 8.4 | 8.4 |
-| signoff/sielo_leaves.toml, run on its own | 1 | 0.8 (wall) | 2.8 (CPU) |
-| signoff/sielo_core.toml, run on its own | 1 | 0.4 (wall) | 0.9 (CPU) |
+| fault ready_gate_missing | 1 | 4.5 | 4.5 |
+| signoff/sielo_core.toml | 1 | 0.2 (wall) | 0.2 (wall) |
+| signoff/sielo_leaves.toml | 1 | 0.2 (wall) | 0.2 (wall) |
 
-Most of the time goes to the transients that carry the 4 GHz tone at READY and to the kit
-transistor cells, whose extraction makes each time step costly. A machine of two cores would need
-more than CI's 120 minutes at this total, which stays open.
+Most of the time goes to ctrl_buf's trip search, to the transients that carry the 4 GHz tone at
+READY, and to the kit transistor cells, whose extraction makes each time step costly.
 
 ## Sign-off
 
